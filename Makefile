@@ -39,3 +39,8 @@ build/blocks/%.log: benches/blocks/%_tb.sp cells/%.sch
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/
 	cd build/blocks && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/$< > $*.log 2>&1
 	@! grep -E '^(Error|.*Timestep too small)' $@
+
+# latch-up tie distance and wide-metal spacing of the core layout
+.PHONY: layout-rules
+layout-rules:
+	python3 -m measure.layout_rules build/gds/cobble_core.gds --cell cobble_core

@@ -1,16 +1,14 @@
 cobble-bias loop gain: double injection at the op-amp output, tail at normal and boosted current
 
-* the core's blocks wired as in cobble_core, with the loop cut between the op-amp output (lo) and pg (li)
+* the core with the loop cut between the op-amp output (lo) and the source gates (li)
 .include ../spice/cobble_bias.spice
 .include common/dut.inc
-xloop vdd 0 li vg vr vrb vcas nbias ztc_loop
-xamp vdd 0 vr vg lo nbias boost en ztc_opamp
-xmirror 0 vg vcas en pin0 pin1 pin2 pin3 ztc_mirror
-xtrim vrb 0 trim0 trim1 trim2 trim3 trim4 trim_ladder
-xstart vdd 0 li vr vg nbias en startup
-xpd vdd 0 en li vg vcas nbias boostpd powerdown
+xcore vdd 0 vg vr vrb li lo vcas nbias boost ena pin0 pin1 pin2 pin3 cobble_core
+xtrim vrb 0 trim0 trim1 trim2 trim3 trim4 vdd ena trim_ladder
+xstart vdd 0 li vr vg nbias ena startup
+xpd vdd 0 en li vg vcas nbias boostpd ena powerdown
 vinj lo li dc 0 ac 0
-.nodeset v(vg)=0.45 v(vr)=0.45 v(li)=0.55 v(vcas)=0.65 v(nbias)=0.38 v(xamp.o1)=0.6 v(xstart.su)=0
+.nodeset v(vg)=0.45 v(vr)=0.45 v(li)=0.55 v(vcas)=0.65 v(nbias)=0.38 v(xcore.xamp.o1)=0.6 v(xstart.su)=0
 iinj 0 li dc 0 ac 0
 
 * boost driven by the bench here, the power-down cell's own output is left open

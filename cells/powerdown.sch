@@ -13,6 +13,7 @@ C {iopin.sym} -400 -180 0 0 {name=p5 lab=vg}
 C {iopin.sym} -400 -150 0 0 {name=p6 lab=vcas}
 C {iopin.sym} -400 -120 0 0 {name=p7 lab=nbias}
 C {opin.sym} -380 -90 0 0 {name=p8 lab=boost}
+C {opin.sym} -380 -60 0 0 {name=p9 lab=ena}
 
 T {enable buffer} -60 -120 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -30,14 +31,14 @@ C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vdd}
 T {drives en_n, which carries the
 switch and reset gates} 340 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=en_buf}
+C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=ena}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=en_n}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=vss}
 T {turns the pg switch on
 within a few ns} 740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M4 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 1 {name=l13 lab=en_buf}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=M4 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 1 {name=l13 lab=ena}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=en_n}
 C {lab_pin.sym} 1220 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=vdd}
@@ -47,15 +48,15 @@ C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=C1 model=cparasitic C=20f spicepref
 C {lab_pin.sym} 1600 -30 0 1 {name=l17 lab=en_n}
 C {lab_pin.sym} 1600 30 0 1 {name=l18 lab=vss}
 T {wire load} 1560 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2000 -30 0 1 {name=l19 lab=en_buf}
+C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=C2 model=cparasitic C=60f spiceprefix=X}
+C {lab_pin.sym} 2000 -30 0 1 {name=l19 lab=ena}
 C {lab_pin.sym} 2000 30 0 1 {name=l20 lab=vss}
 T {wire load} 1960 50 0 0 0.2 0.2 {}
 
 T {power-down switches} -60 180 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=M5 l=0.4u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l21 lab=pg}
-C {lab_pin.sym} -20 300 0 0 {name=l22 lab=en_buf}
+C {lab_pin.sym} -20 300 0 0 {name=l22 lab=ena}
 C {lab_pin.sym} 20 270 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 20 300 0 1 {name=l24 lab=vdd}
 T {10u: pg to 10 mV of vdd in 35 ns at ss,
@@ -137,7 +138,7 @@ pull-down weak} 2740 650 0 0 0.2 0.2 {}
 T {pulse gate} -60 780 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=l65 lab=pulse_n}
-C {lab_pin.sym} -20 900 0 0 {name=l66 lab=en_buf}
+C {lab_pin.sym} -20 900 0 0 {name=l66 lab=ena}
 C {lab_pin.sym} 20 930 0 1 {name=l67 lab=pulse_stack}
 C {lab_pin.sym} 20 900 0 1 {name=l68 lab=vss}
 T {pulls pulse_n and the
@@ -150,7 +151,7 @@ C {lab_pin.sym} 420 900 0 1 {name=l72 lab=vss}
 T {as M15} 340 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 900 0 0 {name=M17 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 930 0 1 {name=l73 lab=pulse_n}
-C {lab_pin.sym} 780 900 0 0 {name=l74 lab=en_buf}
+C {lab_pin.sym} 780 900 0 0 {name=l74 lab=ena}
 C {lab_pin.sym} 820 870 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 820 900 0 1 {name=l76 lab=vdd}
 T {l 0.3u for leakage, still
@@ -237,7 +238,7 @@ T {as M14} 2740 1550 0 0 0.2 0.2 {}
 T {boost gate and driver} -60 1680 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l123 lab=boost_n}
-C {lab_pin.sym} -20 1800 0 0 {name=l124 lab=en_buf}
+C {lab_pin.sym} -20 1800 0 0 {name=l124 lab=ena}
 C {lab_pin.sym} 20 1830 0 1 {name=l125 lab=boost_stack}
 C {lab_pin.sym} 20 1800 0 1 {name=l126 lab=vss}
 T {as M15} -60 1850 0 0 0.2 0.2 {}
@@ -249,7 +250,7 @@ C {lab_pin.sym} 420 1800 0 1 {name=l130 lab=vss}
 T {as M15} 340 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1800 0 0 {name=M30 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1830 0 1 {name=l131 lab=boost_n}
-C {lab_pin.sym} 780 1800 0 0 {name=l132 lab=en_buf}
+C {lab_pin.sym} 780 1800 0 0 {name=l132 lab=ena}
 C {lab_pin.sym} 820 1770 0 1 {name=l133 lab=vdd}
 C {lab_pin.sym} 820 1800 0 1 {name=l134 lab=vdd}
 T {as M17} 740 1850 0 0 0.2 0.2 {}

@@ -5,8 +5,12 @@ from pathlib import Path
 
 BITS = 5
 STRIP_W = "1e-6"
-STRIP_L = "2.1e-6"
-SWITCH = "l=0.13u w=72u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X"
+STRIP_L = "2.6e-6"
+# switch width follows its own segment, so every switch adds the same share of its segment
+SWITCH_FINGERS = [8, 4, 2, 1, 1]
+SWITCH_WIDTHS = ["72u", "36u", "18u", "9u", "4.5u"]
+NMOS = "model=sg13_lv_nmos spiceprefix=X"
+PMOS = "model=sg13_lv_pmos spiceprefix=X"
 
 COLUMN_PITCH = 700
 STRIP_PITCH = 140
@@ -58,6 +62,8 @@ def build():
     sheet.symbol("iopin.sym", -160, TOP - 90, "name=p2 lab=vss")
     for bit in range(BITS):
         sheet.symbol("ipin.sym", -160, TOP - 60 + 30 * bit, f"name=p{bit + 3} lab=trim{bit}")
+    sheet.symbol("iopin.sym", -160, TOP + 90, "name=p8 lab=vdd")
+    sheet.symbol("ipin.sym", -160, TOP + 120, "name=p9 lab=ena")
 
     # segments and switches
     for bit in range(BITS):
@@ -79,13 +85,48 @@ def build():
 
         gate_x = x + 140
         gate_y = TOP + STRIP_PITCH * strips + 110
-        sheet.symbol("sg13g2_pr/sg13_lv_nmos.sym", gate_x, gate_y, f"name=M{bit} {SWITCH}")
+        switch = f"l=0.13u w={SWITCH_WIDTHS[bit]} ng={SWITCH_FINGERS[bit]} m=1 {NMOS}"
+        sheet.symbol("sg13g2_pr/sg13_lv_nmos.sym", gate_x, gate_y, f"name=M{bit} {switch}")
         sheet.label(gate_x + 20, gate_y - 30, nodes[-1])
         sheet.label(gate_x + 20, gate_y + 30, nodes[0])
         sheet.label(gate_x + 20, gate_y, "vss")
-        sheet.label(gate_x - 20, gate_y, f"trim{bit}", left=True)
-        sheet.text("8 fingers of 9 um: 8.3 to 9.5 Ohm at tt with 10 uA,", gate_x - 60, gate_y + 50)
-        sheet.text("under 2% of a strip even with its source 82 mV up", gate_x - 60, gate_y + 70)
+        sheet.label(gate_x - 20, gate_y, f"gate{bit}", left=True)
+        sheet.text(f"{SWITCH_WIDTHS[bit]} wide: about 2% of its own segment at 10 uA", gate_x - 60, gate_y + 50)
+
+        # bit gated by the buffered enable, so the pins see only small gates in power-down
+        logic_y = gate_y + 200
+        nand = f"gaten{bit}"
+        sheet.symbol("sg13g2_pr/sg13_lv_pmos.sym", gate_x, logic_y, f"name=MNP{bit} l=0.13u w=0.3u ng=1 m=1 {PMOS}")
+        sheet.label(gate_x + 20, logic_y - 30, "vdd")
+        sheet.label(gate_x + 20, logic_y, "vdd")
+        sheet.label(gate_x + 20, logic_y + 30, nand)
+        sheet.label(gate_x - 20, logic_y, f"trim{bit}", left=True)
+        sheet.symbol("sg13g2_pr/sg13_lv_pmos.sym", gate_x + 200, logic_y, f"name=MNQ{bit} l=0.13u w=0.3u ng=1 m=1 {PMOS}")
+        sheet.label(gate_x + 220, logic_y - 30, "vdd")
+        sheet.label(gate_x + 220, logic_y, "vdd")
+        sheet.label(gate_x + 220, logic_y + 30, nand)
+        sheet.label(gate_x + 180, logic_y, "ena", left=True)
+        sheet.symbol("sg13g2_pr/sg13_lv_nmos.sym", gate_x, logic_y + 120, f"name=MNA{bit} l=0.13u w=0.3u ng=1 m=1 {NMOS}")
+        sheet.label(gate_x + 20, logic_y + 90, nand)
+        sheet.label(gate_x + 20, logic_y + 120, "vss")
+        sheet.label(gate_x + 20, logic_y + 150, f"stack{bit}")
+        sheet.label(gate_x - 20, logic_y + 120, f"trim{bit}", left=True)
+        sheet.symbol("sg13g2_pr/sg13_lv_nmos.sym", gate_x, logic_y + 240, f"name=MNB{bit} l=0.13u w=0.3u ng=1 m=1 {NMOS}")
+        sheet.label(gate_x + 20, logic_y + 210, f"stack{bit}")
+        sheet.label(gate_x + 20, logic_y + 240, "vss")
+        sheet.label(gate_x + 20, logic_y + 270, "vss")
+        sheet.label(gate_x - 20, logic_y + 240, "ena", left=True)
+        sheet.symbol("sg13g2_pr/sg13_lv_pmos.sym", gate_x + 200, logic_y + 360, f"name=MIP{bit} l=0.3u w=0.5u ng=1 m=1 {PMOS}")
+        sheet.label(gate_x + 220, logic_y + 330, "vdd")
+        sheet.label(gate_x + 220, logic_y + 360, "vdd")
+        sheet.label(gate_x + 220, logic_y + 390, f"gate{bit}")
+        sheet.label(gate_x + 180, logic_y + 360, nand, left=True)
+        sheet.symbol("sg13g2_pr/sg13_lv_nmos.sym", gate_x + 200, logic_y + 480, f"name=MIN{bit} l=0.13u w=0.3u ng=1 m=1 {NMOS}")
+        sheet.label(gate_x + 220, logic_y + 450, f"gate{bit}")
+        sheet.label(gate_x + 220, logic_y + 480, "vss")
+        sheet.label(gate_x + 220, logic_y + 510, "vss")
+        sheet.label(gate_x + 180, logic_y + 480, nand, left=True)
+        sheet.text("l 0.3u pull-up: low leakage while power-down holds the switch off", gate_x + 140, logic_y + 530)
 
     return "\n".join(sheet.lines) + "\n"
 

@@ -6,7 +6,7 @@ S {}
 E {}
 T {PMOS sources W = 10u L = 4u: 10 uA each, 40 um2 keeps their mismatch term near 0.3%} 0 -300 0 0 0.25 0.25 {}
 T {fixed part of R: eight equal rppd strips, vr to vrb, the trim ladder follows below vrb} 0 -275 0 0 0.25 0.25 {}
-T {vcas: diode MNC1 at cascode density over MNC2 in triode, sets the mirror V_DS near 0.32 V, the replica cascode needs the rest of vg} 0 -250 0 0 0.25 0.25 {}
+T {vcas: diode MNC1 at cascode density over MNC2, a unit-type diode run below the unit density, so the mirror V_DS sits a fixed fraction of the overdrive below vg and tracks it over process and temperature} 0 -250 0 0 0.25 0.25 {}
 T {nbias: 2 uA diode, the op-amp tail mirrors it} 0 -225 0 0 0.25 0.25 {}
 C {iopin.sym} -200 -120 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -100 0 0 {name=p2 lab=vss}
@@ -28,28 +28,28 @@ C {lab_pin.sym} 130 0 0 0 {name=l6 lab=pg}
 C {lab_pin.sym} 170 -30 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 170 0 0 1 {name=l8 lab=vdd}
 T {resistor source, matched to MPR} 110 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 150 150 0 0 {name=RF1 w=1e-6 l=18.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 150 150 0 0 {name=RF1 w=1e-6 l=16.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 150 120 0 1 {name=l9 lab=vr}
 C {lab_pin.sym} 150 180 0 1 {name=l10 lab=r1}
-C {sg13g2_pr/rppd.sym} 150 250 0 0 {name=RF2 w=1e-6 l=18.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 150 250 0 0 {name=RF2 w=1e-6 l=16.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 150 220 0 1 {name=l11 lab=r1}
 C {lab_pin.sym} 150 280 0 1 {name=l12 lab=r2}
-C {sg13g2_pr/rppd.sym} 150 350 0 0 {name=RF3 w=1e-6 l=18.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 150 350 0 0 {name=RF3 w=1e-6 l=16.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 150 320 0 1 {name=l13 lab=r2}
 C {lab_pin.sym} 150 380 0 1 {name=l14 lab=r3}
-C {sg13g2_pr/rppd.sym} 150 450 0 0 {name=RF4 w=1e-6 l=18.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 150 450 0 0 {name=RF4 w=1e-6 l=16.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 150 420 0 1 {name=l15 lab=r3}
 C {lab_pin.sym} 150 480 0 1 {name=l16 lab=r4}
-C {sg13g2_pr/rppd.sym} 250 150 0 0 {name=RF5 w=1e-6 l=18.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 250 150 0 0 {name=RF5 w=1e-6 l=16.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 250 120 0 1 {name=l17 lab=r4}
 C {lab_pin.sym} 250 180 0 1 {name=l18 lab=r5}
-C {sg13g2_pr/rppd.sym} 250 250 0 0 {name=RF6 w=1e-6 l=18.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 250 250 0 0 {name=RF6 w=1e-6 l=16.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 250 220 0 1 {name=l19 lab=r5}
 C {lab_pin.sym} 250 280 0 1 {name=l20 lab=r6}
-C {sg13g2_pr/rppd.sym} 250 350 0 0 {name=RF7 w=1e-6 l=18.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 250 350 0 0 {name=RF7 w=1e-6 l=16.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 250 320 0 1 {name=l21 lab=r6}
 C {lab_pin.sym} 250 380 0 1 {name=l22 lab=r7}
-C {sg13g2_pr/rppd.sym} 250 450 0 0 {name=RF8 w=1e-6 l=18.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 250 450 0 0 {name=RF8 w=1e-6 l=16.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 250 420 0 1 {name=l23 lab=r7}
 C {lab_pin.sym} 250 480 0 1 {name=l24 lab=vrb}
 T {w = 1u strips, 5 kOhm each at tt} 290 300 0 0 0.2 0.2 {}
@@ -59,18 +59,18 @@ C {lab_pin.sym} 380 0 0 0 {name=l26 lab=pg}
 C {lab_pin.sym} 420 -30 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 420 0 0 1 {name=l28 lab=vdd}
 T {2 uA, a fifth of MPR} 360 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 150 0 0 {name=MNC1 l=1u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 150 0 0 {name=MNC1 l=0.5u w=7.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 120 0 1 {name=l29 lab=vcas}
 C {lab_pin.sym} 380 150 0 0 {name=l30 lab=vcas}
 C {lab_pin.sym} 420 180 0 1 {name=l31 lab=vx}
 C {lab_pin.sym} 420 150 0 1 {name=l32 lab=vss}
 T {cascode density at 2 uA} 440 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MNC2 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MNC2 l=5u w=2.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 220 0 1 {name=l33 lab=vx}
-C {lab_pin.sym} 380 250 0 0 {name=l34 lab=vcas}
+C {lab_pin.sym} 380 250 0 0 {name=l34 lab=vx}
 C {lab_pin.sym} 420 280 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 420 250 0 1 {name=l36 lab=vss}
-T {triode, W/L = 1/16 drops about 0.3 V} 440 250 0 0 0.2 0.2 {}
+T {unit-type diode at a quarter of the unit density} 440 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPB l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 1 {name=l37 lab=nbias}
 C {lab_pin.sym} 580 0 0 0 {name=l38 lab=pg}
@@ -83,19 +83,3 @@ C {lab_pin.sym} 580 150 0 0 {name=l42 lab=nbias}
 C {lab_pin.sym} 620 180 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 620 150 0 1 {name=l44 lab=vss}
 T {same L as the tail it feeds} 640 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=CW1 model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 1 {name=l45 lab=vg}
-C {lab_pin.sym} 800 30 0 1 {name=l46 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 900 -30 0 1 {name=l47 lab=vr}
-C {lab_pin.sym} 900 30 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=CW3 model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 1 {name=l49 lab=pg}
-C {lab_pin.sym} 1000 30 0 1 {name=l50 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=CW4 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 1 {name=l51 lab=vcas}
-C {lab_pin.sym} 1100 30 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=CW5 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1200 -30 0 1 {name=l53 lab=nbias}
-C {lab_pin.sym} 1200 30 0 1 {name=l54 lab=vss}
-T {wire loads: vg and pg run the length of the mirror and the sources (about 300 um), vr and nbias are short} 800 60 0 0 0.2 0.2 {}

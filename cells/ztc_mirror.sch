@@ -17,7 +17,7 @@ C {iopin.sym} -200 -40 0 0 {name=p4 lab=iout0}
 C {iopin.sym} -200 -20 0 0 {name=p5 lab=iout1}
 C {iopin.sym} -200 0 0 0 {name=p6 lab=iout2}
 C {iopin.sym} -200 20 0 0 {name=p7 lab=iout3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MC0A l=1u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MC0A l=0.5u w=36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=iout0}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vcas}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=m0a}
@@ -27,7 +27,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l5 lab=n0a}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=vg}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 0 0 0 {name=MC1A l=1u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 0 0 0 {name=MC1A l=0.5u w=36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 -30 0 1 {name=l9 lab=iout1}
 C {lab_pin.sym} 130 0 0 0 {name=l10 lab=vcas}
 C {lab_pin.sym} 170 30 0 1 {name=l11 lab=m1a}
@@ -37,7 +37,7 @@ C {lab_pin.sym} 170 170 0 1 {name=l13 lab=n1a}
 C {lab_pin.sym} 130 200 0 0 {name=l14 lab=vg}
 C {lab_pin.sym} 170 230 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 170 200 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MC2A l=1u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MC2A l=0.5u w=36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l17 lab=iout2}
 C {lab_pin.sym} 280 0 0 0 {name=l18 lab=vcas}
 C {lab_pin.sym} 320 30 0 1 {name=l19 lab=m2a}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 320 170 0 1 {name=l21 lab=n2a}
 C {lab_pin.sym} 280 200 0 0 {name=l22 lab=vg}
 C {lab_pin.sym} 320 230 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 320 200 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 0 0 0 {name=MC3A l=1u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 0 0 0 {name=MC3A l=0.5u w=36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 -30 0 1 {name=l25 lab=iout3}
 C {lab_pin.sym} 430 0 0 0 {name=l26 lab=vcas}
 C {lab_pin.sym} 470 30 0 1 {name=l27 lab=m3a}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 470 170 0 1 {name=l29 lab=n3a}
 C {lab_pin.sym} 430 200 0 0 {name=l30 lab=vg}
 C {lab_pin.sym} 470 230 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 470 200 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MCR l=1u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MCR l=0.5u w=36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l33 lab=vg}
 C {lab_pin.sym} 580 0 0 0 {name=l34 lab=vcas}
 C {lab_pin.sym} 620 30 0 1 {name=l35 lab=mr}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 620 170 0 1 {name=l37 lab=nr}
 C {lab_pin.sym} 580 200 0 0 {name=l38 lab=vg}
 C {lab_pin.sym} 620 230 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 620 200 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 0 0 0 {name=MC3B l=1u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 750 0 0 0 {name=MC3B l=0.5u w=36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 -30 0 1 {name=l41 lab=iout3}
 C {lab_pin.sym} 730 0 0 0 {name=l42 lab=vcas}
 C {lab_pin.sym} 770 30 0 1 {name=l43 lab=m3b}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 770 170 0 1 {name=l45 lab=n3b}
 C {lab_pin.sym} 730 200 0 0 {name=l46 lab=vg}
 C {lab_pin.sym} 770 230 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 770 200 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MC2B l=1u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MC2B l=0.5u w=36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l49 lab=iout2}
 C {lab_pin.sym} 880 0 0 0 {name=l50 lab=vcas}
 C {lab_pin.sym} 920 30 0 1 {name=l51 lab=m2b}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 920 170 0 1 {name=l53 lab=n2b}
 C {lab_pin.sym} 880 200 0 0 {name=l54 lab=vg}
 C {lab_pin.sym} 920 230 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 920 200 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1050 0 0 0 {name=MC1B l=1u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 0 0 0 {name=MC1B l=0.5u w=36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1070 -30 0 1 {name=l57 lab=iout1}
 C {lab_pin.sym} 1030 0 0 0 {name=l58 lab=vcas}
 C {lab_pin.sym} 1070 30 0 1 {name=l59 lab=m1b}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 1070 170 0 1 {name=l61 lab=n1b}
 C {lab_pin.sym} 1030 200 0 0 {name=l62 lab=vg}
 C {lab_pin.sym} 1070 230 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1070 200 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MC0B l=1u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MC0B l=0.5u w=36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l65 lab=iout0}
 C {lab_pin.sym} 1180 0 0 0 {name=l66 lab=vcas}
 C {lab_pin.sym} 1220 30 0 1 {name=l67 lab=m0b}
@@ -107,47 +107,47 @@ C {lab_pin.sym} 1220 170 0 1 {name=l69 lab=n0b}
 C {lab_pin.sym} 1180 200 0 0 {name=l70 lab=vg}
 C {lab_pin.sym} 1220 230 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1220 200 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MS0A l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MS0A l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l101 lab=m0a}
 C {lab_pin.sym} -20 100 0 0 {name=l102 lab=en}
 C {lab_pin.sym} 20 130 0 1 {name=l103 lab=n0a}
 C {lab_pin.sym} 20 100 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 150 100 0 0 {name=MS1A l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 150 100 0 0 {name=MS1A l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 70 0 1 {name=l105 lab=m1a}
 C {lab_pin.sym} 130 100 0 0 {name=l106 lab=en}
 C {lab_pin.sym} 170 130 0 1 {name=l107 lab=n1a}
 C {lab_pin.sym} 170 100 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=MS2A l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=MS2A l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l109 lab=m2a}
 C {lab_pin.sym} 280 100 0 0 {name=l110 lab=en}
 C {lab_pin.sym} 320 130 0 1 {name=l111 lab=n2a}
 C {lab_pin.sym} 320 100 0 1 {name=l112 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 450 100 0 0 {name=MS3A l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 450 100 0 0 {name=MS3A l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 70 0 1 {name=l113 lab=m3a}
 C {lab_pin.sym} 430 100 0 0 {name=l114 lab=en}
 C {lab_pin.sym} 470 130 0 1 {name=l115 lab=n3a}
 C {lab_pin.sym} 470 100 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 100 0 0 {name=MSR l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 100 0 0 {name=MSR l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 1 {name=l117 lab=mr}
 C {lab_pin.sym} 580 100 0 0 {name=l118 lab=en}
 C {lab_pin.sym} 620 130 0 1 {name=l119 lab=nr}
 C {lab_pin.sym} 620 100 0 1 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 750 100 0 0 {name=MS3B l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 750 100 0 0 {name=MS3B l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 770 70 0 1 {name=l121 lab=m3b}
 C {lab_pin.sym} 730 100 0 0 {name=l122 lab=en}
 C {lab_pin.sym} 770 130 0 1 {name=l123 lab=n3b}
 C {lab_pin.sym} 770 100 0 1 {name=l124 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 100 0 0 {name=MS2B l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 100 0 0 {name=MS2B l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 70 0 1 {name=l125 lab=m2b}
 C {lab_pin.sym} 880 100 0 0 {name=l126 lab=en}
 C {lab_pin.sym} 920 130 0 1 {name=l127 lab=n2b}
 C {lab_pin.sym} 920 100 0 1 {name=l128 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1050 100 0 0 {name=MS1B l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1050 100 0 0 {name=MS1B l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1070 70 0 1 {name=l129 lab=m1b}
 C {lab_pin.sym} 1030 100 0 0 {name=l130 lab=en}
 C {lab_pin.sym} 1070 130 0 1 {name=l131 lab=n1b}
 C {lab_pin.sym} 1070 100 0 1 {name=l132 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=MS0B l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 100 0 0 {name=MS0B l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 70 0 1 {name=l133 lab=m0b}
 C {lab_pin.sym} 1180 100 0 0 {name=l134 lab=en}
 C {lab_pin.sym} 1220 130 0 1 {name=l135 lab=n0b}

@@ -43,7 +43,7 @@ C {lab_pin.sym} 60 300 0 0 {name=l18 lab=nbias}
 C {lab_pin.sym} 100 330 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 100 300 0 1 {name=l20 lab=vss}
 T {0.5 uA, a quarter of the 2 uA nbias diode} 20 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 300 0 0 {name=M5B l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 300 0 0 {name=M5B l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 270 0 1 {name=l21 lab=tail}
 C {lab_pin.sym} 230 300 0 0 {name=l22 lab=nbb}
 C {lab_pin.sym} 270 330 0 1 {name=l23 lab=vss}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 870 270 0 1 {name=l61 lab=enb}
 C {lab_pin.sym} 830 300 0 0 {name=l62 lab=en}
 C {lab_pin.sym} 870 330 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 870 300 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/rppd.sym} 300 -150 0 0 {name=RZ w=1e-6 l=56e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 -150 0 0 {name=RZ w=1e-6 l=68e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -180 0 1 {name=l65 lab=o1}
 C {lab_pin.sym} 300 -120 0 1 {name=l66 lab=nz}
 T {about 1/gm of M6, cancels the right-half-plane zero} 330 -150 0 0 0.2 0.2 {}
@@ -111,14 +111,3 @@ C {sg13g2_pr/cap_cmim.sym} 450 -150 0 0 {name=CC model=cap_cmim w=45e-6 l=45e-6 
 C {lab_pin.sym} 450 -180 0 1 {name=l67 lab=nz}
 C {lab_pin.sym} 450 -120 0 1 {name=l68 lab=out}
 T {3 pF for a loop near 1 MHz with a plant gain near 3} 480 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 -150 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 600 -180 0 1 {name=l69 lab=o1}
-C {lab_pin.sym} 600 -120 0 1 {name=l70 lab=vss}
-T {o1 wire load} 630 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 750 -150 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 750 -180 0 1 {name=l71 lab=nbb}
-C {lab_pin.sym} 750 -120 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 850 -150 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 850 -180 0 1 {name=l73 lab=boostb}
-C {lab_pin.sym} 850 -120 0 1 {name=l74 lab=vss}
-T {boost switch nodes} 780 -150 0 0 0.2 0.2 {}

@@ -1,14 +1,15 @@
 * cobble_core: ZTC loop, op-amp and output mirror, drawn as one layout cell
 
-.subckt cobble_core vdd vss vg vr vrb pg vcas nbias boost en iout0 iout1 iout2 iout3
+* amp_out and pg are joined by the level above, so a bench can cut the loop between them
+.subckt cobble_core vdd vss vg vr vrb pg amp_out vcas nbias boost ena iout0 iout1 iout2 iout3
 
 * sources, fixed resistor, cascode and op-amp bias
 xloop vdd vss pg vg vr vrb vcas nbias ztc_loop
 
-* error amplifier: vr on the non-inverting input, so pg rises when vr > vg
-xamp vdd vss vr vg pg nbias boost en ztc_opamp
+* error amplifier: vr on the non-inverting input, so amp_out rises when vr > vg
+xamp vdd vss vr vg amp_out nbias boost ena ztc_opamp
 
-* replica and four cascoded outputs in one common-centroid row, legs cut by en
-xmirror vss vg vcas en iout0 iout1 iout2 iout3 ztc_mirror
+* replica and four cascoded outputs in one common-centroid row, legs cut by the buffered enable
+xmirror vss vg vcas ena iout0 iout1 iout2 iout3 ztc_mirror
 
 .ends

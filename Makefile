@@ -19,13 +19,14 @@ build/cells/%.spice: cells/%.sch
 test:
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists gds
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build spec
 
 include mk/ztc.mk
+include mk/crossings.mk
 
 # block testbenches, each against its cell netlisted as a plain subcircuit
 BLOCKS := powerdown trim_ladder
@@ -44,3 +45,27 @@ build/blocks/%.log: benches/blocks/%_tb.sp cells/%.sch
 .PHONY: layout-rules
 layout-rules:
 	python3 -m measure.layout_rules build/gds/cobble_core.gds --cell cobble_core
+
+# core layout from its Magic script, its LVS netlist and a picture of it
+CORE_MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_LEAVES := ztc_opamp ztc_loop ztc_mirror
+PYTHON_EXE ?= python3
+
+.PHONY: gds layout-png
+gds: build/gds/cobble_core.gds
+netlists: build/cells/cobble_core.spice
+
+build/gds/cobble_core.gds: layout/cobble_core.tcl layout/core_gds.py
+	@mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(CORE_MAGICRC) layout/cobble_core.tcl > build/gds/cobble_core.log 2>&1 || { tail build/gds/cobble_core.log; exit 1; }
+	@grep -E '^cobble_core: ' build/gds/cobble_core.log || { tail build/gds/cobble_core.log; exit 1; }
+	$(PYTHON_EXE) layout/core_gds.py extblock $@
+
+# leaf netlists with their subcircuit lines restored, then the hand-written level above
+build/cells/cobble_core.spice: $(CORE_LEAVES:%=build/cells/%.spice) spice/cobble_core.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $^ > $@
+
+layout-png: doc/layout_cobble_core.png
+
+doc/layout_cobble_core.png: build/gds/cobble_core.gds layout/core_gds.py
+	$(PYTHON_EXE) layout/core_gds.py picture $< $@

@@ -23,7 +23,6 @@ let iloadua = -iload*1e6
 echo "idd_ua = $&iddua"
 echo "load_ua = $&iloadua"
 
-.include common/margins.inc
 .endc
 
 .end

@@ -33,7 +33,6 @@ echo "iout_err_pct = $&worst"
 alter @vsup[pwl] = [ 0 $vcorner 1 $vcorner ]
 alter @ven[pwl] = [ 0 $vcorner 1 $vcorner ]
 
-.include common/margins.inc
 .endc
 
 .end

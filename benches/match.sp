@@ -16,7 +16,7 @@ option method=gear reltol=1e-4
 .include common/trim.inc
 
 * spread before trim, code 16 at 27 C and 1.2 V
-let before = 100*(imean[16] - 20u)/20u
+let before = 100*(sweep_mean[16] - 20u)/20u
 echo "untrimmed_code16_err_pct = $&before"
 
 * units A and B lie next to each other, A at the ends of the row
@@ -27,7 +27,6 @@ let pairfar = 100*(i(vam0) - i(vam3))/imean
 echo "pair_pct = $&pair"
 echo "pair_03_pct = $&pairfar"
 
-.include common/margins.inc
 .endc
 
 .end

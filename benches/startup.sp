@@ -35,7 +35,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata ramp.txt v(vdd) i(vam0) i(vam1) i(vam2) i(vam3)
 
-.include common/margins.inc
 .endc
 
 .end

@@ -30,7 +30,6 @@ echo "span_pct = $&worst"
 let inom = i0[6]*1e6
 echo "iout0_at_1v2_ua = $&inom"
 
-.include common/margins.inc
 .endc
 
 .end

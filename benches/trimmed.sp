@@ -35,7 +35,6 @@ let i3 = i(vam3)
 wrdata trimmed.txt i0 i1 i2 i3
 option temp=$tcorner
 
-.include common/margins.inc
 .endc
 
 .end

@@ -46,7 +46,6 @@ meas tran pre_vr_1m find v(xdut.vr) at=pre_end_1m
 meas tran pre_nbias_1m find v(xdut.nbias) at=pre_end_1m
 meas tran pre_injector_1m find @n.xdut.xstart.xminj.nsg13_lv_nmos[ids] at=pre_end_1m
 
-.include common/margins.inc
 .endc
 
 .end

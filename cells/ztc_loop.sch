@@ -65,7 +65,7 @@ C {lab_pin.sym} 380 150 0 0 {name=l30 lab=vcas}
 C {lab_pin.sym} 420 180 0 1 {name=l31 lab=vx}
 C {lab_pin.sym} 420 150 0 1 {name=l32 lab=vss}
 T {cascode density at 2 uA} 440 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MNC2 l=5u w=2.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MNC2 l=5u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 220 0 1 {name=l33 lab=vx}
 C {lab_pin.sym} 380 250 0 0 {name=l34 lab=vx}
 C {lab_pin.sym} 420 280 0 1 {name=l35 lab=vss}

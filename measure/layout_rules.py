@@ -177,8 +177,10 @@ def main():
 
     for name, value in figures:
         print(f"{name} = {value:g}" if isinstance(value, float) else f"{name} = {value}")
-    violations = sum(value for name, value in figures if name.endswith("_violations"))
-    sys.exit(1 if violations else 0)
+    broken = [name for name, value in figures if name.endswith("_violations") and value]
+    if broken:
+        print(f"layout_rules: violated: {' '.join(broken)}", file=sys.stderr)
+    sys.exit(1 if broken else 0)
 
 
 if __name__ == "__main__":

@@ -1,29 +1,9 @@
-* trim code as a number, decoded into logic levels at the corner supply, for the code search
-* smooth decoding, flat at every integer code: floor() here defeats the operating point and the transient
-vcode code 0 dc 0
-rcode code 0 1meg
-bt0 tcode0 0 v = {vdd}*(0.5 - 0.5*tanh(100*sin(3.14159265*(v(code) + 0.5))))
-bt1 tcode1 0 v = {vdd}*(0.5 - 0.5*tanh(100*sin(3.14159265*(v(code) + 0.5)/2)))
-bt2 tcode2 0 v = {vdd}*(0.5 - 0.5*tanh(100*sin(3.14159265*(v(code) + 0.5)/4)))
-bt3 tcode3 0 v = {vdd}*(0.5 - 0.5*tanh(100*sin(3.14159265*(v(code) + 0.5)/8)))
-bt4 tcode4 0 v = {vdd}*(0.5 - 0.5*tanh(100*sin(3.14159265*(v(code) + 0.5)/16)))
-rtc0 tcode0 tdrv0 1
-rtc1 tcode1 tdrv1 1
-rtc2 tcode2 tdrv2 1
-rtc3 tcode3 tdrv3 1
-rtc4 tcode4 tdrv4 1
-
-* plain sources that take over once the code is chosen, since the decoder still upsets later operating points
-vt0 tfix0 0 dc 0
-vt1 tfix1 0 dc 0
-vt2 tfix2 0 dc 0
-vt3 tfix3 0 dc 0
-vt4 tfix4 0 dc 0
-rtf0 tfix0 tdrv0 1e12
-rtf1 tfix1 tdrv1 1e12
-rtf2 tfix2 tdrv2 1e12
-rtf3 tfix3 tdrv3 1e12
-rtf4 tfix4 tdrv4 1e12
+* trim code on plain sources, set by the code search in trim.inc
+vt0 tdrv0 0 dc 0
+vt1 tdrv1 0 dc 0
+vt2 tdrv2 0 dc 0
+vt3 tdrv3 0 dc 0
+vt4 tdrv4 0 dc 0
 
 * trim pins and enable through 1 kOhm, as from a logic driver
 rt0 tdrv0 trim0 1k

@@ -3,65 +3,122 @@ let vnow = @vsup[dc]
 set vcorner = "$&vnow"
 set tcorner = $temp
 
-* 32-code sweep at 27 C and 1.2 V, outputs held at 0.675 V
-* operating points fall back to a transient one here, which takes the sources' values at t = 0
+* code search at 27 C and 1.2 V, outputs held at 0.675 V, one operating point a code
+* the full 32-code sweep runs where the deck sets trim_sweep, the rest search bit by bit
 option temp=27
 alter vsup dc=1.2
 alter @vsup[pwl] = [ 0 1.2 1 1.2 ]
 alter ven dc=1.2
 alter @ven[pwl] = [ 0 1.2 1 1.2 ]
 alter vld dc=1.2
-dc vcode 0 31 1
-let imean = (i(vam0) + i(vam1) + i(vam2) + i(vam3))/4
-let ierr = abs(imean - 20u)
-let errmin = vecmin(ierr)
+
+* the gate logic of the ladder starts far from its state, so skip gmin stepping and go to source stepping
+* every operating point opens a new plot, so the search keeps its state in vectors of the const plot
+option gminsteps=0
+setplot const
+let sweep_mean = 0*vector(32) - 1
+let search = 0*vector(4)
+let todo = vector(32)
+if $?trim_sweep
+  let search[3] = 32
+end
+
+* search = [found, weight, code, count of codes to sweep]
+let search[0] = 0
+while search[0] < search[3]
+  let position = search[0]
+  let search[2] = todo[position]
+  .include code_op.inc
+  let search[0] = search[0] + 1
+end
+
+* successive approximation: the largest code at or below 20 uA, then the nearer of it and the next
+let search[0] = 0
+let search[1] = 16
+if $?trim_sweep
+  let search[1] = 0
+end
+while search[1] >= 1
+  let search[2] = search[0] + search[1]
+  let code = search[2]
+  if sweep_mean[code] < 0
+    .include code_op.inc
+  end
+  let code = search[2]
+  if sweep_mean[code] <= 20u
+    let search[0] = search[2]
+  end
+  let search[1] = search[1]/2
+end
+let search[2] = search[0]
+let code = search[2]
+if sweep_mean[code] < 0
+  .include code_op.inc
+end
+let search[2] = search[0] + 1
+if search[2] > 31
+  let search[2] = 31
+end
+let code = search[2]
+if sweep_mean[code] < 0
+  .include code_op.inc
+end
+option gminsteps=10
+
+* nearest code to 20 uA among those simulated
+let ierr = abs(sweep_mean - 20u)
+let errmin = 1
 set best = 0
 let index = 0
 while index < 32
   let candidate = ierr[index]
-  if candidate = errmin
-    set best = "$&index"
+  if sweep_mean[index] >= 0
+    if candidate < errmin
+      let errmin = candidate
+      set best = "$&index"
+    end
   end
   let index = index + 1
 end
 
-* range and largest step of the sweep
-let steps = 100*abs(imean[1,31]/imean[0,30] - 1)
-let stepmax = vecmax(steps)
-let ilowua = imean[0]*1e6
-let ihighua = imean[31]*1e6
+* range and the step beside the chosen code
+let lower = $best - 1
+let upper = $best + 1
+let stepnear = 0
+if lower >= 0
+  if sweep_mean[lower] >= 0
+    let stepnear = 100*abs(sweep_mean[$best]/sweep_mean[lower] - 1)
+  end
+end
+if upper <= 31
+  if sweep_mean[upper] >= 0
+    let stepnear = max(stepnear, 100*abs(sweep_mean[upper]/sweep_mean[$best] - 1))
+  end
+end
 echo "trim_code = $best"
-echo "trim_low_ua = $&ilowua"
-echo "trim_high_ua = $&ihighua"
-echo "trim_step_max_pct = $&stepmax"
+echo "trim_step_pct = $&stepnear"
+if $?trim_sweep
+  let ilowua = sweep_mean[0]*1e6
+  let ihighua = sweep_mean[31]*1e6
+  echo "trim_low_ua = $&ilowua"
+  echo "trim_high_ua = $&ihighua"
+  let steps = 100*abs(sweep_mean[1,31]/sweep_mean[0,30] - 1)
+  let stepmax = vecmax(steps)
+  echo "trim_step_max_pct = $&stepmax"
+end
 
-* the chosen code on plain sources, decoder disconnected
-alter vcode dc=$best
-let bit0 = $best - 2*floor($best/2)
-let bit1 = floor($best/2) - 2*floor($best/4)
-let bit2 = floor($best/4) - 2*floor($best/8)
-let bit3 = floor($best/8) - 2*floor($best/16)
-let bit4 = floor($best/16)
-let level0 = $vcorner*bit0
-let level1 = $vcorner*bit1
-let level2 = $vcorner*bit2
-let level3 = $vcorner*bit3
-let level4 = $vcorner*bit4
+* the chosen code at the corner supply
+let code = $best
+let level0 = $vcorner*(code - 2*floor(code/2))
+let level1 = $vcorner*(floor(code/2) - 2*floor(code/4))
+let level2 = $vcorner*(floor(code/4) - 2*floor(code/8))
+let level3 = $vcorner*(floor(code/8) - 2*floor(code/16))
+let level4 = $vcorner*floor(code/16)
 alter vt0 dc=$&level0
 alter vt1 dc=$&level1
 alter vt2 dc=$&level2
 alter vt3 dc=$&level3
 alter vt4 dc=$&level4
-alter rtf0=1
-alter rtf1=1
-alter rtf2=1
-alter rtf3=1
-alter rtf4=1
-alter rtc0=1e12
-alter rtc1=1e12
-alter rtc2=1e12
-alter rtc3=1e12
-alter rtc4=1e12
 
 * back to the run's own corner, fixture opened
 option temp=$tcorner

@@ -1,0 +1,67 @@
+cobble-bias core loop gain: double injection at the op-amp output of the drawn core, tail at normal and boosted current
+
+* the core with the loop cut between the op-amp output (lo) and the source gates (li)
+xcore vdd 0 vg vr vrb li lo vcas nbias boost ena out0 out1 out2 out3 cobble_core
+vinj lo li dc 0 ac 0
+iinj 0 li dc 0 ac 0
+
+* trim ladder at its mid code 15, sixteen 2.6 um strips in series, as one strip of their total length
+xrtrim vrb 0 0 rppd w=1e-6 l=41.6e-6 m=1 b=0
+
+* enable and boost from sources through 1 kOhm, as from a logic driver
+ven endrv 0 dc {vdd}
+ren endrv ena 1k
+vboost boostdrv 0 dc 0
+rboost boostdrv boost 1k
+
+* next-stage mirrors on a supply of their own
+vld vddload 0 dc {vdd}
+xld0 out0 out0 vddload vddload sg13_lv_pmos w=40u l=0.5u ng=4 m=1
+xld1 out1 out1 vddload vddload sg13_lv_pmos w=40u l=0.5u ng=4 m=1
+xld2 out2 out2 vddload vddload sg13_lv_pmos w=40u l=0.5u ng=4 m=1
+xld3 out3 out3 vddload vddload sg13_lv_pmos w=40u l=0.5u ng=4 m=1
+cld0 out0 0 1p
+cld1 out1 0 1p
+cld2 out2 0 1p
+cld3 out3 0 1p
+
+.param vdd=1.2
+vsup vdd 0 dc {vdd}
+
+* the core alone has no start-up circuit, so the working state is reached from a nodeset
+.nodeset v(vg)=0.45 v(vr)=0.45 v(vrb)=0.11 v(li)=0.55 v(lo)=0.55 v(vcas)=0.62 v(nbias)=0.37
+.nodeset v(xcore.xamp_o1)=0.75 v(xcore.xamp_nz)=0.75 v(xcore.xamp_d1)=0.77 v(xcore.xamp_tail)=0.31
+.nodeset v(xcore.xamp_nload)=0.4 v(xcore.xloop_vx)=0.35 v(xcore.xmirror_mr)=0.35 v(xcore.xmirror_nr)=0.34
+.nodeset v(out0)=0.78 v(out1)=0.78 v(out2)=0.78 v(out3)=0.78
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+set wr_singlescale
+set wr_vecnames
+let vnow = @vsup[dc]
+set vcorner = "$&vnow"
+
+* tail at its normal current
+alter vinj acmag=1
+alter iinj acmag=0
+ac dec 20 100 1g
+wrdata normal_v.txt v(lo) v(li) i(vinj)
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 20 100 1g
+wrdata normal_i.txt v(lo) v(li) i(vinj)
+
+* tail boosted
+alter vboost dc=$vcorner
+alter vinj acmag=1
+alter iinj acmag=0
+ac dec 20 100 1g
+wrdata boost_v.txt v(lo) v(li) i(vinj)
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 20 100 1g
+wrdata boost_i.txt v(lo) v(li) i(vinj)
+.endc
+
+.end

@@ -1,0 +1,37 @@
+cobble-bias saturation margins of the core on its schematic, outputs held at vout after the trim
+
+* the core's three leaves wired as in cobble_core, so the devices keep their schematic names
+.include ../spice/cobble_bias.spice
+.include ../build/cells/cobble_core.spice
+.include common/dut.inc
+xloop vdd 0 pg vg vr vrb vcas nbias ztc_loop
+xamp vdd 0 vr vg pg nbias boost ena ztc_opamp
+xmirror 0 vg vcas ena pin0 pin1 pin2 pin3 ztc_mirror
+xtrim vrb 0 trim0 trim1 trim2 trim3 trim4 vdd ena trim_ladder
+xstart vdd 0 pg vr vg nbias ena startup
+xpd vdd 0 en pg vg vcas nbias boost ena powerdown
+.nodeset v(vg)=0.45 v(vr)=0.45 v(pg)=0.55 v(vcas)=0.6 v(nbias)=0.38 v(xamp.o1)=0.6 v(xstart.su)=0
+.nodeset v(xpd.ramp_pulse)=1.2 v(xpd.ramp_boost)=1.2 v(xpd.pulse_armed)=0 v(xpd.boost_armed)=0 v(xpd.pulse_n)=1.2 v(xpd.boost_n)=1.2
+
+.param vdd=1.2 vout=0.8
+vsup vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+ven endrv 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+vvout voutref 0 dc {vout}
+rvout voutref 0 1meg
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+.include common/trim.inc
+
+* outputs held at vout through 10 Ohm once the code is frozen
+let voutnow = @vvout[dc]
+alter vfix dc=$&voutnow
+alter rfx0=10
+alter rfx1=10
+alter rfx2=10
+alter rfx3=10
+.include common/margins.inc
+.endc
+
+.end

@@ -36,7 +36,7 @@ vsup vdd 0 dc {vdd}
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 chgtol=1e-16 trtol=1
 set wr_singlescale
 set wr_vecnames
 let vnow = @vsup[dc]

@@ -21,7 +21,7 @@ rvout voutref 0 1meg
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 chgtol=1e-16 trtol=1
 .include common/trim.inc
 
 * outputs held at vout through 10 Ohm once the code is frozen

@@ -13,7 +13,7 @@ rtramp trampref 0 1k
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 chgtol=1e-16 trtol=1
 .include common/trim.inc
 
 * final values from the operating point with enable high

@@ -11,7 +11,7 @@ ven endrv 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 chgtol=1e-16 trtol=1
 .include common/trim.inc
 
 * IP supply swept, loads stay at vdd

@@ -11,7 +11,7 @@ ven endrv 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 chgtol=1e-16 trtol=1
 set trim_sweep
 .include common/trim.inc
 let untrimmed = 100*(sweep_mean[16] - 20u)/20u

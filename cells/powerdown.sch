@@ -97,7 +97,7 @@ C {lab_pin.sym} 420 630 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 420 600 0 1 {name=l44 lab=vss}
 T {reset, empties the ramp in a few ns
 so a 20 ns power-down rearms the pulse} 340 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=M11 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=M11 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 630 0 1 {name=l45 lab=ramp_pulse}
 C {lab_pin.sym} 780 600 0 0 {name=l46 lab=pulse_armed}
 C {lab_pin.sym} 820 570 0 1 {name=l47 lab=vdd}
@@ -201,7 +201,7 @@ C {lab_pin.sym} 380 1500 0 0 {name=l100 lab=en_n}
 C {lab_pin.sym} 420 1530 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 420 1500 0 1 {name=l102 lab=vss}
 T {reset, as M10} 340 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=M24 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=M24 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1530 0 1 {name=l103 lab=ramp_boost}
 C {lab_pin.sym} 780 1500 0 0 {name=l104 lab=boost_armed}
 C {lab_pin.sym} 820 1470 0 1 {name=l105 lab=vdd}

@@ -52,7 +52,7 @@ C {lab_pin.sym} 250 380 0 1 {name=l22 lab=r7}
 C {sg13g2_pr/rppd.sym} 250 450 0 0 {name=RF8 w=1e-6 l=16.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 250 420 0 1 {name=l23 lab=r7}
 C {lab_pin.sym} 250 480 0 1 {name=l24 lab=vrb}
-T {w = 1u strips, 5 kOhm each at tt} 290 300 0 0 0.2 0.2 {}
+T {w = 1u strips of 16.65u, 4.4 kOhm each at tt, set with the ladder for codes 4 to 26 over the corners} 290 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MPC l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l25 lab=vcas}
 C {lab_pin.sym} 380 0 0 0 {name=l26 lab=pg}
@@ -70,7 +70,7 @@ C {lab_pin.sym} 420 220 0 1 {name=l33 lab=vx}
 C {lab_pin.sym} 380 250 0 0 {name=l34 lab=vx}
 C {lab_pin.sym} 420 280 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 420 250 0 1 {name=l36 lab=vss}
-T {unit-type diode at a quarter of the unit density} 440 250 0 0 0.2 0.2 {}
+T {unit-type diode at 0.4 of the unit density} 440 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPB l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 1 {name=l37 lab=nbias}
 C {lab_pin.sym} 580 0 0 0 {name=l38 lab=pg}

@@ -6,9 +6,9 @@ S {}
 E {}
 T {units A B C D R D C B A: A = iout0, B = iout1, C = iout2, D = iout3, R = replica} 0 -260 0 0 0.3 0.3 {}
 T {unit W = 4.5u L = 5u: 10 uA at the flat-current point, 22.5 um2 for matching} 0 -230 0 0 0.25 0.25 {}
-T {cascode W = 4.5u L = 1u: moderate inversion, V_DSsat near 0.15 V, keeps 0.55 V compliance} 0 -205 0 0 0.25 0.25 {}
+T {cascode W = 36u L = 0.5u, 4 fingers: weak inversion, V_DSsat 0.10 to 0.14 V, so the unit keeps its margin under vg at ff, 110 C} 0 -205 0 0 0.25 0.25 {}
 T {replica is a cascoded diode, so its V_DS equals the outputs'} 0 -180 0 0 0.25 0.25 {}
-T {thick-oxide switch W = 20u L = 0.45u in every leg: closed by en, it drops under 30 mV at 10 uA; open, it keeps the leg under 0.4 nA at ff, 110 C, where the thin-oxide unit and cascode leak about 24 nA} 0 -155 0 0 0.25 0.25 {}
+T {thick-oxide switch W = 40u L = 0.45u in every leg: closed by en from the buffered enable, it drops under 10 mV at 10 uA; open, it keeps the leg under 2 nA at ff, 110 C, where the thin-oxide unit and cascode leak about 24 nA} 0 -155 0 0 0.25 0.25 {}
 C {iopin.sym} -200 -120 0 0 {name=p1 lab=vss}
 C {iopin.sym} -200 -100 0 0 {name=p2 lab=vg}
 C {iopin.sym} -200 -80 0 0 {name=p3 lab=vcas}

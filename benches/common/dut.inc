@@ -13,6 +13,14 @@ rt3 tdrv3 trim3 1k
 rt4 tdrv4 trim4 1k
 ren endrv en 1k
 
+* pin and wire load of each logic input
+cpt0 trim0 0 50f
+cpt1 trim1 0 50f
+cpt2 trim2 0 50f
+cpt3 trim3 0 50f
+cpt4 trim4 0 50f
+cpen en 0 50f
+
 * output current meters, positive when the pin sinks
 vam0 out0 pin0 0
 vam1 out1 pin1 0

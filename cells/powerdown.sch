@@ -207,7 +207,7 @@ C {lab_pin.sym} 780 1500 0 0 {name=l104 lab=boost_armed}
 C {lab_pin.sym} 820 1470 0 1 {name=l105 lab=vdd}
 C {lab_pin.sym} 820 1500 0 1 {name=l106 lab=vdd}
 T {keeper, as M11} 740 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1500 0 0 {name=C6 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1500 0 0 {name=C6 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 1470 0 1 {name=l107 lab=ramp_boost}
 C {lab_pin.sym} 1200 1530 0 1 {name=l108 lab=vss}
 T {300 fF: boost 0.9 us at tt,

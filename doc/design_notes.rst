@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first transistor-level cut was brought up, with its cause and the fix that went in. Every figure here comes from the schematic, from `signoff sim signoff/cobble_bias.toml BENCH --corner CORNER` or from `signoff run signoff/cobble_bias.toml`, at the corner named.
+Each entry is a failure met while the circuit was brought up and its corners closed, with its cause and the fix that went in. Every figure here comes from `signoff sim signoff/cobble_bias.toml BENCH --corner CORNER` or from `signoff run`, at the corner named. Figures before the core was drawn come from the schematic. Later ones come from the extracted core with the start-up, trim ladder and power-down cells on their schematics, unless an entry says schematic.
 
 Second-stage sink latched the loop at full current
 --------------------------------------------------
@@ -46,10 +46,35 @@ Every leg of the mirror, the replica's included, now has a thick-oxide NMOS swit
 
 Raising the mirror's V_DS by 30 mV to win back the switch's drop (MNC2 from 8 um to 10 um long) made the box temperature coefficient at tt five times worse (24 to 55 ppm/C against 3 to 8 ppm/C). The replica is a cascoded diode, so its unit and cascode share vg, about 0.45 V. A higher V_DS on the unit leaves its cascode in triode, its source no longer follows vcas as the outputs' cascodes do, and the replica's V_DS drifts away from the outputs' over temperature. MNC2 went back to 8 um. The mirror's margin at slow_cold is then about 28 mV, and every bench prints the replica cascode's margin as well.
 
-Replica cascode in triode at fast_hot (open)
---------------------------------------------
+Replica cascode out of saturation at fast_hot
+---------------------------------------------
 
-The replica's unit and cascode share its gate voltage vg, 0.41 V at ff and 110 C. The vcas branch (MNC1 over MNC2) sets the unit's V_DS near 0.32 V at every corner, which leaves the replica's cascode 130 mV short of saturation at fast_hot (margin_replica_cascode_mv = -130 in the function bench), while it has 3 mV at tt and 71 mV at slow_cold. The outputs still land within 0.7% of 20 uA after trim at fast_hot, and the worst box temperature coefficient (47 ppm/C, fast_hot at 1.32 V) is the likely cost. A vcas generator whose V_DS tracks vg, rather than a fixed triode drop, is the fix to try when the corners are closed.
+The first vcas branch (MNC1 over MNC2 in triode, gate on vcas) held the units' V_DS near 0.32 V at every corner. At ff and 110 C vg is only 0.41 to 0.43 V, so the replica's cascode, whose drain is vg, was 130 mV short of saturation there, and the ratio between the replica and the outputs moved with temperature.
+
+MNC2 is now a diode of the unit's own type (2.2 um by 5 um) run at 0.41 of the unit's current density, so the units' V_DS follows vg over process and temperature, and the cascodes are 36 um by 0.5 um in four fingers, which puts them in weak inversion with V_DSsat of 0.10 to 0.14 V. The leg switches went from 20 um to 40 um to cut their drop to about 5 mV. Over the five signoff corners, both supplies and outputs at 0.55 V, the mirror units keep at least 16 mV and the output cascodes at least 34 mV of V_DS - V_DSsat (margins bench, schematic core, fast_hot and ff_wcs_hot_low binding).
+
+The replica cascode stays 20 to 41 mV short of the model's V_DSsat. At fast_hot vg is 0.428 V while the unit needs 0.30 V and the cascode 0.14 V, so both cannot be saturated at once by the model's own measure. The trials showed which one matters. With MNC2 at 0.8 of the unit density (replica cascode +66 mV, units -75 mV) the box coefficient rose to 527 ppm/C at fast_hot. With MNC2 at 0.2 of the density (units +78 mV, replica cascode -92 mV) it was 40 ppm/C. The units therefore keep the margin and the replica cascode, which only has to pass the replica current, takes the shortfall. The margins bench prints the replica cascode's margin at every corner, and the stack_saturation row of the project holds the units and output cascodes above zero.
+
+Trim range ran out at ff with wcs passives
+------------------------------------------
+
+With 2.1 um ladder strips and 18.3 um fixed strips a die at ff with wcs resistors landed on code 31 and one at ss with bcs resistors on code 3, and the typical die sat on code 18. The fixed strips are now 16.65 um and the ladder strips 2.6 um. The 32-code sweep at 27 C and 1.2 V (make trim-range, schematic) then puts tt on code 16, ss/bcs on code 4 and ff/wcs on code 26, the extremes of the fifteen crossings of the MOS corners with the resistor corners. Three sigma of the untrimmed local spread (3.3%) moves a die by at most two codes, so every die lands on codes 2 to 29. A shorter ladder strip (2.4 um, 17.05 um fixed) put ss/bcs on code 3 and failed that bound. The step near the chosen code is 1.8% at code 4 and 2.3% at code 16, and 3.0% between codes 30 and 31, outside the used range. The ladder switches are now sized for their own segments (72, 36, 18, 9 and 4.5 um), so every switch adds the same share of its segment.
+
+Trim budget after the change, worst output, from the step at the chosen codes: step residue 1.5% at most (half of 3.0% at the top of the range, 1.15% at the typical code), drift over 0 to 110 C 1.1% (96 ppm/C, the worst box coefficient of the run below), half the supply span 0.3%, compliance 0.1% and 3 sigma of an output against the mean of four 0.8% (from the pair sigma of 0.45% in the match bench). That is 3.8% against the 5% row.
+
+Loop margin at ss with bcs passives
+-----------------------------------
+
+After the cascodes grew and the wire loads of the drawn leaves were taken out, the boosted loop had 53 deg of phase margin and 8.4 dB of gain margin at ss_bcs_cold (schematic). The zero resistor RZ went from 56 um to 68 um, which puts the zero in the left half-plane near the pg pole, and the boost device M5B from 2 um to 1 um, so the tail runs at three times its current instead of five while boosted. The schematic then has at least 75 deg and 12 dB at every corner of the signoff configuration, and the extracted core alone has 71.4 deg at ss_bcs_cold (signoff run signoff/cobble_core.toml). The lower boost slows the wake-up, which now takes 1.78 us at ff_wcs_hot_low against 2 us.
+
+Trim search and operating points
+--------------------------------
+
+The tanh decoder and its 1e12 Ohm hand-over are gone. The trim pins are driven by plain DC sources through 1 kOhm, and the search sets them code by code and runs one operating point each. Most benches search bit by bit (five to seven operating points), and the trim-range bench sweeps all 32 codes. The gate logic of the trim ladder starts far from its state at each new code, which defeated Newton iteration and gmin stepping, so the search skips gmin stepping and goes to source stepping. The power-down timers now have nodesets at their enabled state.
+
+Two more causes of failed runs were found by reading the waveforms. Without any capacitance on the trim and enable pins, operating points at ss with bcs passives and 1.32 V and one mismatch sample at tt failed, and 50 fF of pin and wire load on each logic input removed those failures. The wake bench stopped with "timestep too small" at node trim0 at ss_bcs_cold and slow_cold, but trim0 was only the stiffest node. The failing step was the regenerative flip of the boost timer, whose keeper (M24, 0.15 um by 0.5 um) snaps the ramp once its inverter switches. The keepers M11 and M24 are now 2 um long, and the transient benches run with trtol=1, and every wake run of the signoff configuration completes.
+
+signoff still notes that some operating points converged only by ngspice's transient fallback (in the run recorded in the README, the benches listed there). The remaining cause is the whole loop at the corner supply with the chosen code, which gmin and source stepping do not always solve.
 
 Port lists changed from the architecture
 ----------------------------------------
@@ -61,17 +86,20 @@ Port lists changed from the architecture
      - Ports now
      - Added, and why
    * - cobble_core
-     - vdd vss vg vr vrb pg vcas nbias boost en iout0..iout3
-     - boost for the tail boost, en for the op-amp's sink bias and the mirror's leg switches
+     - vdd vss vg vr vrb pg amp_out vcas nbias boost ena iout0..iout3
+     - boost for the tail boost, ena (the buffered enable) for the op-amp's sink bias and the mirror's leg switches, amp_out and pg apart so that the loop can be cut at the drawn core
    * - ztc_opamp
      - vdd vss inp inn out nbias boost en
      - boost switches the extra tail device, en enables the sink bias that does not follow pg
    * - ztc_mirror
      - vss vg vcas en iout0..iout3
-     - en drives the thick-oxide leg switches
+     - en drives the thick-oxide leg switches, from the buffered enable ena
    * - startup
      - vdd vss pg vr vg nbias en
      - vg and nbias receive the start-up injection that wakes a dead first stage
    * - powerdown
-     - vdd vss en pg vg vcas nbias boost
-     - boost is the timed boost pulse from the enable edge
+     - vdd vss en pg vg vcas nbias boost ena
+     - boost is the timed boost pulse from the enable edge, ena the buffered enable for every other block
+   * - trim_ladder
+     - vrb vss trim0..trim4 vdd ena
+     - each bit is gated by ena, so the pins see only small logic gates in power-down

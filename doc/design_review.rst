@@ -76,8 +76,8 @@ Cases from the second review
    * - R1
      - The rows specified on the extracted core (trimmed current, temperature coefficient, output mismatch, wake-up) can pass on the schematic core, while wiring capacitance and resistance move them.
      - release with a binding row unmet
-     - Not built yet. Once cobble_core is drawn it is listed as a cell with its layout, so every bench that instantiates it simulates its extracted netlist. Until then the four rows are judged on the schematic.
-     - listed in signoff/pending as cobble_core_layout.
+     - cobble_core is drawn (layout/cobble_core.tcl) and listed with its layout in signoff/cobble_bias.toml, so every bench that instantiates it simulates its extracted netlist (capacitance only). Its own configuration passes DRC and LVS.
+     - signoff run signoff/cobble_bias.toml and signoff run signoff/cobble_core.toml.
    * - R2
      - The tail boost has no control signal and no detector, so neither block would build it.
      - blocks wakeup
@@ -98,3 +98,58 @@ Cases from the second review
      - blocks wakeup
      - en low discharges both timing ramps directly through the buffered enable, in 5 to 15 ns.
      - wake bench with 20 ns, 100 ns and 300 ns of power-down besides 1 us and 1 ms.
+
+Cases from the review of the first cut
+--------------------------------------
+
+The first cut met every locked row at the three corners on the schematic. A review then ran the short benches at the crossings of the specification's ranges, read the wake-up waveforms and the operating points, and found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The trim range runs out at ff with wcs passives (code 31, worst mismatch sample 3.5% off) and nearly at ss with bcs passives (code 3).
+     - risks iout_trimmed_mismatch
+     - Fixed strips 16.65 um and ladder strips 2.6 um. The fifteen crossings of MOS and resistor corners land on codes 4 to 26, so three sigma of local spread stays within codes 2 to 29. Every bench prints the step at the chosen code. The budget is in doc/design_notes.rst.
+     - make trim-range (table in doc/design_notes.rst), the crossings ss_bcs_cold and ff_wcs_hot_low in every row of CI.
+   * - C2
+     - Phase margin falls to 49 deg at ss with bcs passives, boosted.
+     - risks stability after extraction
+     - RZ 68 um and a boost of three times the tail. At least 75 deg on the schematic at every signoff corner, and 71.4 deg on the extracted core alone at ss_bcs_cold.
+     - loop bench (whole circuit, extracted core), stability_core row of signoff/cobble_core.toml, make crossings.
+   * - C3
+     - Benches stop at crossings (timestep too small at the trim drive, failed operating points), mismatch samples lose their value, and operating points converge only by the transient fallback.
+     - a check that can't run
+     - Plain DC sources on the trim pins with 50 fF of pin load, a bit-by-bit code search by operating points, nodesets for the power-down timers, weaker timer keepers and trtol=1. The remaining fallback notes are recorded in doc/design_notes.rst.
+     - every run of signoff run signoff/cobble_bias.toml gives a value, make crossings.
+   * - C4
+     - The replica cascode is 128 mV out of saturation and the output cascodes 15 mV at fast_hot with the outputs at 0.55 V.
+     - risks tempco and iout_trimmed
+     - vcas from a diode of the unit's type at 0.41 of the unit density, so the units' V_DS follows vg, with wide cascodes in weak inversion. The units and output cascodes are saturated everywhere. The replica cascode stays 20 to 41 mV short, which the analysis in doc/design_notes.rst shows cannot be avoided at ff and 110 C.
+     - margins bench and the stack_saturation row at every corner, outputs at 0.55 and 0.8 V, both supplies.
+   * - C5
+     - The crossings that bind are not run in CI.
+     - a row unchecked where it binds
+     - ss_bcs_cold and ff_wcs_hot_low are corners of signoff/cobble_bias.toml and cobble_core.toml. The other crossings run in make crossings.
+     - signoff run, make crossings (results in doc/design_notes.rst).
+   * - C6
+     - Gate tunnelling current of the trim switches through the trim pins (150 nA at ff, 110 C, code 31) is not counted by the power-down bench.
+     - risks pd_supply
+     - Each trim bit is gated by the buffered enable inside the ladder, and each switch is sized for its own segment. The power-down bench adds the current drawn through the trim and enable pins, at the trimmed code and at code 31.
+     - powerdown bench (idd_supply_na, idd_pins_na and the code 31 figures), pd_supply and pd_supply_every_corner rows.
+   * - C7
+     - With the IP's supply at 0 V and en high, the leg switches close and each output sinks 52 nA.
+     - risks the next stage's idle current
+     - The leg switches and the op-amp enable take the buffered enable ena, made on the IP's own supply. Only the power-down cell's input buffer sees the en pin.
+     - powerdown bench (iout_unpowered_na), row pd_output_unpowered at every corner.
+   * - C8
+     - The planted release-on-vg fault is caught by no row.
+     - a planted fault that proves nothing
+     - Replaced by a start-up release device with its gate on vss, so the injector is never released. A release on vg was tried on a copy in the first cut and still woke within 1.18 us, because nbias is pre-charged too, so it was dropped. The layout fault leaves out the mirror's guard ring and ties.
+     - [[fault]] startup_never_released (function_tt) in signoff/cobble_bias.toml, [[fault]] mirror_ties_missing (measure.layout_rules) in signoff/cobble_core.toml.

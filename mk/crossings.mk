@@ -5,7 +5,7 @@ CROSSING_BENCHES := function trimmed supply wake powerdown active loop startup
 .PHONY: crossings
 crossings: netlists
 	@mkdir -p build/crossings
-	signoff sim mk/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	signoff sim mk/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 3 \
 	  --out build/crossings/run 2>&1 | tee build/crossings/crossings.log
 
 TRIM_CORNERS := tt_typ,tt_bcs,tt_wcs,ss_typ,ss_bcs,ss_wcs,ff_typ,ff_bcs,ff_wcs,sf_typ,sf_bcs,sf_wcs,fs_typ,fs_bcs,fs_wcs
@@ -14,5 +14,5 @@ TRIM_CORNERS := tt_typ,tt_bcs,tt_wcs,ss_typ,ss_bcs,ss_wcs,ff_typ,ff_bcs,ff_wcs,s
 .PHONY: trim-range
 trim-range: netlists
 	@mkdir -p build/trim_range
-	signoff sim mk/trim_range.toml trim_range --corner $(TRIM_CORNERS) --samples 0 \
+	signoff sim mk/trim_range.toml trim_range --corner $(TRIM_CORNERS) --samples 0 -j 3 \
 	  --out build/trim_range/run 2>&1 | tee build/trim_range/trim_range.log

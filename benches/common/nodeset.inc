@@ -4,3 +4,5 @@
 * timer latches at their enabled state, since a ramp with a keeper defeats gmin and source stepping
 .nodeset v(xdut.xpd.ramp_pulse)=1.2 v(xdut.xpd.ramp_boost)=1.2 v(xdut.xpd.pulse_armed)=0 v(xdut.xpd.boost_armed)=0
 .nodeset v(xdut.xpd.pulse_n)=1.2 v(xdut.xpd.boost_n)=1.2 v(xdut.boost)=0
+* outputs on the next-stage mirrors
+.nodeset v(out0)=0.78 v(out1)=0.78 v(out2)=0.78 v(out3)=0.78

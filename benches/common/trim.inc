@@ -12,7 +12,8 @@ alter ven dc=1.2
 alter @ven[pwl] = [ 0 1.2 1 1.2 ]
 alter vld dc=1.2
 
-* the gate logic of the ladder starts far from its state, so skip gmin stepping and go to source stepping
+* the gate logic of the ladder starts far from its state, so every later operating point skips gmin stepping
+* and goes to source stepping, which fails less often here after a failed gmin stepping
 * every operating point opens a new plot, so the search keeps its state in vectors of the const plot
 option gminsteps=0
 setplot const
@@ -63,7 +64,6 @@ let code = search[2]
 if sweep_mean[code] < 0
   .include code_op.inc
 end
-option gminsteps=10
 
 * nearest code to 20 uA among those simulated
 let ierr = abs(sweep_mean - 20u)

@@ -2,7 +2,7 @@
 
 cobble-bias is a bias-current IP for IHP SG13G2. It sinks four 20 uA currents that hold within 5% over process, a 1.08 to 1.32 V supply and 0 to 110 C after one trim, and it powers down to about 100 nA between bursts of the block it feeds.
 
-The current comes from zero-temperature-coefficient (ZTC) biasing. An op-amp holds the voltage across an rppd resistor equal to the gate voltage of a diode-connected sg13_lv NMOS replica, so the loop current is V_G / R. The replica runs at 10 uA, just above its ZTC point, where V_G rises with temperature at the resistor's own +170 ppm/K, so V_G / R is flat to first order. Four cascoded copies of the replica, placed common-centroid with it, are the outputs. A 5-bit code on pins trims R once per die.
+The current comes from zero-temperature-coefficient (ZTC) biasing. An op-amp holds the voltage across an rppd resistor equal to the gate voltage of a diode-connected sg13_lv NMOS replica, so the loop current is V_G / R. The replica runs at 10 uA, just above its ZTC point, where V_G rises with temperature at the resistor's own +170 ppm/K, so V_G / R is flat to first order. Four cascoded copies of the replica, placed common-centroid with it, are the outputs. A 5-bit code on pins trims R once per die. The core (op-amp, loop and mirror) is drawn in Magic and measures 85.4 um by 134.8 um (11,509 um2).
 
 ## Block diagram
 
@@ -26,13 +26,13 @@ The current comes from zero-temperature-coefficient (ZTC) biasing. An op-amp hol
 | cell | view | contents |
 |---|---|---|
 | cobble_bias | SPICE, spice/cobble_bias.spice | cobble_core, startup, trim_ladder, powerdown |
-| cobble_core | SPICE, spice/cobble_core.spice | ztc_opamp, ztc_loop, ztc_mirror, drawn later as one layout cell |
-| ztc_opamp | xschem | NMOS pair in weak inversion (0.25 uA a side, 2.5 uA while boosted), PMOS mirror load, PMOS second stage with a sink biased from en, 3 pF cap_cmim Miller capacitor with an rppd zero resistor |
-| ztc_loop | xschem | matched PMOS sources for the replica and the resistor, eight fixed rppd strips, cascode and op-amp bias branches, wire loads |
-| ztc_mirror | xschem | nine equal units (W 4.5 um, L 5 um) with cascodes and thick-oxide leg switches, replica in the middle |
-| trim_ladder | xschem, typed out by cells/trim_ladder_sch.py | 31 equal rppd strips in binary segments, each segment shorted by an NMOS switch |
+| cobble_core | SPICE, spice/cobble_core.spice, and layout, layout/cobble_core.tcl | ztc_opamp, ztc_loop, ztc_mirror, drawn as one cell of 11,509 um2 |
+| ztc_opamp | xschem | NMOS pair in weak inversion (0.25 uA a side, 0.75 uA while boosted), PMOS mirror load, PMOS second stage with a sink biased from the buffered enable, 3 pF cap_cmim Miller capacitor with an rppd zero resistor |
+| ztc_loop | xschem | matched PMOS sources for the replica and the resistor, eight fixed rppd strips, a cascode bias that follows vg, op-amp bias branch |
+| ztc_mirror | xschem | nine equal units (W 4.5 um, L 5 um) with weak-inversion cascodes and thick-oxide leg switches, replica in the middle |
+| trim_ladder | xschem, typed out by cells/trim_ladder_sch.py | 31 equal rppd strips in binary segments, each shorted by an NMOS switch sized for its segment and gated by the buffered enable |
 | startup | xschem | weak pull-up, injectors into pg, vg and nbias, released by vr |
-| powerdown | xschem | enable buffer, pre-charge one-shot, boost timer, power-down switches |
+| powerdown | xschem | enable buffer (the only load on the en pin), pre-charge one-shot, boost timer, power-down switches |
 
 ## Pins
 
@@ -81,17 +81,19 @@ This table is written by `make ztc` from the schematic-level device sweep of one
 
 ## Setup
 
-The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice, xschem, Python 3 with numpy, scipy, matplotlib and pytest, and the sign-off tool `signoff`. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on signoff/pending.
+The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice, xschem, Magic, Python 3 with numpy, scipy, matplotlib, pytest and klayout, and the sign-off tool `signoff`. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
-Build the netlists and run the sign-off on every configuration:
+Build the netlists and the core's layout, and run the sign-off on every configuration:
 
     make signoff
+
+`make layout-rules` measures the latch-up tie distance (LU.b) and the wide-metal spacing rules on the core's GDS with the project's own script, and `make layout-png` redraws doc/layout_cobble_core.png.
 
 Run the tests of the measurement scripts:
 
     make test
 
-`make ztc` sweeps the unit device at the three process corners and rewrites the ZTC table above.
+`make ztc` sweeps the unit device at the three process corners and rewrites the ZTC table above. `make trim-range` sweeps all 32 codes at the fifteen crossings of MOS and resistor corners, and `make crossings` runs the short benches at the crossings kept out of CI. Their results are recorded in doc/design_notes.rst.
 
 ## Documents
 

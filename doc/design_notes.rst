@@ -58,9 +58,41 @@ The replica cascode stays 20 to 41 mV short of the model's V_DSsat. At fast_hot 
 Trim range ran out at ff with wcs passives
 ------------------------------------------
 
-With 2.1 um ladder strips and 18.3 um fixed strips a die at ff with wcs resistors landed on code 31 and one at ss with bcs resistors on code 3, and the typical die sat on code 18. The fixed strips are now 16.65 um and the ladder strips 2.6 um. The 32-code sweep at 27 C and 1.2 V (make trim-range, schematic) then puts tt on code 16, ss/bcs on code 4 and ff/wcs on code 26, the extremes of the fifteen crossings of the MOS corners with the resistor corners. Three sigma of the untrimmed local spread (3.3%) moves a die by at most two codes, so every die lands on codes 2 to 29. A shorter ladder strip (2.4 um, 17.05 um fixed) put ss/bcs on code 3 and failed that bound. The step near the chosen code is 1.8% at code 4 and 2.3% at code 16, and 3.0% between codes 30 and 31, outside the used range. The ladder switches are now sized for their own segments (72, 36, 18, 9 and 4.5 um), so every switch adds the same share of its segment.
+With 2.1 um ladder strips and 18.3 um fixed strips a die at ff with wcs resistors landed on code 31 and one at ss with bcs resistors on code 3, and the typical die sat on code 18. The fixed strips are now 16.65 um and the ladder strips 2.6 um. A shorter ladder strip (2.4 um, 17.05 um fixed) put ss/bcs on code 3 and failed the bound below. The ladder switches are now sized for their own segments (72, 36, 18, 9 and 4.5 um), so every switch adds the same share of its segment.
 
-Trim budget after the change, worst output, from the step at the chosen codes: step residue 1.5% at most (half of 3.0% at the top of the range, 1.15% at the typical code), drift over 0 to 110 C 1.1% (96 ppm/C, the worst box coefficient of the run below), half the supply span 0.3%, compliance 0.1% and 3 sigma of an output against the mean of four 0.8% (from the pair sigma of 0.45% in the match bench). That is 3.8% against the 5% row.
+The table comes from make trim-range (bench trim_range, all 32 codes at 27 C and 1.2 V with the outputs held at 0.675 V, extracted core, ladder on its schematic). The chosen codes run from 4 to 27. Three sigma of the untrimmed local spread (3.3%) moves a die by at most 1.8 codes at the low end and 1.2 codes at the high end, so every die lands on codes 2 to 29.
+
+.. list-table::
+   :header-rows: 1
+
+   * - MOS corner
+     - typ passives
+     - bcs passives
+     - wcs passives
+   * - tt
+     - 17 (2.29%)
+     - 10 (2.07%)
+     - 22 (2.49%)
+   * - ss
+     - 11 (2.03%)
+     - 4 (1.85%)
+     - 17 (2.23%)
+   * - ff
+     - 22 (2.57%)
+     - 15 (2.26%)
+     - 27 (2.81%)
+   * - sf
+     - 14 (2.16%)
+     - 7 (1.94%)
+     - 20 (2.37%)
+   * - fs
+     - 19 (2.40%)
+     - 13 (2.19%)
+     - 24 (2.61%)
+
+Each cell gives the chosen code and, in parentheses, the larger step beside it. The typical die covers 14.5 to 29.0 uA from code 0 to code 31, and the largest step of the sweep is 3.1% (codes 30 to 31, ff/bcs), outside the used range.
+
+Trim budget, worst output: step residue 1.4% (half of 2.81% at ff/wcs, 1.15% on the typical die), drift over 0 to 110 C 1.1% (96 ppm/C, the worst box coefficient of the signoff run), half the supply span 0.3%, compliance 0.1% and 3 sigma of an output against the mean of four 0.8% (from the pair sigma of 0.45% in the match bench). That is 3.7% against the 5% row.
 
 Loop margin at ss with bcs passives
 -----------------------------------
@@ -75,6 +107,59 @@ The tanh decoder and its 1e12 Ohm hand-over are gone. The trim pins are driven b
 Two more causes of failed runs were found by reading the waveforms. Without any capacitance on the trim and enable pins, operating points at ss with bcs passives and 1.32 V and one mismatch sample at tt failed, and 50 fF of pin and wire load on each logic input removed those failures. The wake bench stopped with "timestep too small" at node trim0 at ss_bcs_cold and slow_cold, but trim0 was only the stiffest node. The failing step was the regenerative flip of the boost timer, whose keeper (M24, 0.15 um by 0.5 um) snaps the ramp once its inverter switches. The keepers M11 and M24 are now 2 um long, and the transient benches run with trtol=1, and every wake run of the signoff configuration completes.
 
 signoff still notes that some operating points converged only by ngspice's transient fallback (in the run recorded in the README, the benches listed there). The remaining cause is the whole loop at the corner supply with the chosen code, which gmin and source stepping do not always solve.
+
+Wake-up missed at ss with wcs passives, 1.08 V, 110 C
+----------------------------------------------------
+
+The first run of make crossings gave a wake-up of 2.18 us at ss_wcs_hot_low, after every power-down time alike. The waveforms showed the cause. While the tail is boosted the op-amp's systematic offset moves, and the outputs sat 1.5% below their final value until the boost pulse ended 1.75 us after the enable edge, where the loop stepped to its final value and took another 0.4 us to settle. The boost timer's capacitor C6 went from 14 um to 10 um square, which about halves the pulse, and the wake-up at that crossing is now 1.48 us (0.74 to 1.48 us over the six crossings, 0.83 to 1.48 us with the signoff corners added).
+
+Crossings outside CI
+--------------------
+
+make crossings runs the function, trimmed, supply, margins, wake, powerdown, active, loop and startup benches at sf_hot_low (sf, 1.08 V, 110 C), sf_cold_high (sf, 1.32 V, 0 C), fs_hot_low, fs_cold_high, ss_wcs_hot_low (ss, wcs passives, 1.08 V, 110 C) and ff_bcs_cold_high (ff, bcs passives, 1.32 V, 0 C), with the typical passives where none are named. The run below is the one after the boost pulse was shortened, on the extracted core with the other cells on their schematics. The margins bench joined the target after that run and was run at the six crossings on its own, with the outputs at 0.55 V. Every run gave a value and every row was met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst at the crossings
+     - Where
+   * - function
+     - 0.79%
+     - ff_bcs_cold_high
+   * - iout_trimmed (outputs at 0.55 and 0.8 V)
+     - 1.38%
+     - ff_bcs_cold_high, 1.08 V, 0.55 V
+   * - iout_trimmed_high_vout (outputs at 1.0 V)
+     - 1.14%
+     - sf_hot_low, 1.32 V
+   * - tempco
+     - 96 ppm/C
+     - ff_bcs_cold_high, 1.32 V, 0.8 V
+   * - supply
+     - 0.67%
+     - fs_hot_low
+   * - stack_saturation (outputs at 0.55 V)
+     - 16.5 mV (replica cascode -25 to -37 mV)
+     - ss_wcs_hot_low, 1.08 V
+   * - wakeup
+     - 1.48 us
+     - ss_wcs_hot_low
+   * - pd_supply (supply and pins)
+     - 57.9 nA
+     - fs_hot_low
+   * - pd_output, pd_output_unpowered
+     - 0.74 nA, 0.73 nA
+     - fs_hot_low
+   * - active
+     - 38.4 uA
+     - sf_cold_high
+   * - stability
+     - 76.6 deg
+     - fs_hot_low
+   * - startup
+     - 1.28 us
+     - ss_wcs_hot_low, 1 us ramp
 
 Port lists changed from the architecture
 ----------------------------------------

@@ -116,7 +116,7 @@ The first cut met every locked row at the three corners on the schematic. A revi
    * - C1
      - The trim range runs out at ff with wcs passives (code 31, worst mismatch sample 3.5% off) and nearly at ss with bcs passives (code 3).
      - risks iout_trimmed_mismatch
-     - Fixed strips 16.65 um and ladder strips 2.6 um. The fifteen crossings of MOS and resistor corners land on codes 4 to 26, so three sigma of local spread stays within codes 2 to 29. Every bench prints the step at the chosen code. The budget is in doc/design_notes.rst.
+     - Fixed strips 16.65 um and ladder strips 2.6 um. The fifteen crossings of MOS and resistor corners land on codes 4 to 27 (extracted core), so three sigma of local spread stays within codes 2 to 29. Every bench prints the step at the chosen code. The budget is in doc/design_notes.rst.
      - make trim-range (table in doc/design_notes.rst), the crossings ss_bcs_cold and ff_wcs_hot_low in every row of CI.
    * - C2
      - Phase margin falls to 49 deg at ss with bcs passives, boosted.

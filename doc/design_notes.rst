@@ -97,7 +97,7 @@ Trim budget, worst output: step residue 1.4% (half of 2.81% at ff/wcs, 1.15% on 
 Loop margin at ss with bcs passives
 -----------------------------------
 
-After the cascodes grew and the wire loads of the drawn leaves were taken out, the boosted loop had 53 deg of phase margin and 8.4 dB of gain margin at ss_bcs_cold (schematic). The zero resistor RZ went from 56 um to 68 um, which puts the zero in the left half-plane near the pg pole, and the boost device M5B from 2 um to 1 um, so the tail runs at three times its current instead of five while boosted. The schematic then has at least 75 deg and 12 dB at every corner of the signoff configuration, and the extracted core alone has 71.4 deg at ss_bcs_cold (signoff run signoff/cobble_core.toml). The lower boost slows the wake-up, which now takes 1.78 us at ff_wcs_hot_low against 2 us.
+After the cascodes grew and the wire loads of the drawn leaves were taken out, the boosted loop had 53 deg of phase margin and 8.4 dB of gain margin at ss_bcs_cold (schematic). The zero resistor RZ went from 56 um to 68 um, which puts the zero in the left half-plane near the pg pole, and the boost device M5B from 2 um to 1 um, so the tail runs at three times its current instead of five while boosted. The schematic then has at least 75 deg and 12 dB at every corner of the signoff configuration, and on the extracted core the loop keeps 71.4 deg at ss_bcs_cold alone (signoff run signoff/cobble_core.toml) and 69.3 deg in the whole circuit (loop bench, signoff run signoff/cobble_bias.toml). The lower boost slowed the wake-up to 1.78 us at ff_wcs_hot_low, and 2.18 us at one crossing (see below).
 
 Trim search and operating points
 --------------------------------
@@ -106,7 +106,7 @@ The tanh decoder and its 1e12 Ohm hand-over are gone. The trim pins are driven b
 
 Two more causes of failed runs were found by reading the waveforms. Without any capacitance on the trim and enable pins, operating points at ss with bcs passives and 1.32 V and one mismatch sample at tt failed, and 50 fF of pin and wire load on each logic input removed those failures. The wake bench stopped with "timestep too small" at node trim0 at ss_bcs_cold and slow_cold, but trim0 was only the stiffest node. The failing step was the regenerative flip of the boost timer, whose keeper (M24, 0.15 um by 0.5 um) snaps the ramp once its inverter switches. The keepers M11 and M24 are now 2 um long, and the transient benches run with trtol=1, and every wake run of the signoff configuration completes.
 
-signoff still notes that some operating points converged only by ngspice's transient fallback (in the run recorded in the README, the benches listed there). The remaining cause is the whole loop at the corner supply with the chosen code, which gmin and source stepping do not always solve.
+signoff still notes that some operating points converged only by ngspice's transient fallback, in every bench of the signoff run. The operating point at the chosen code after the search fails Newton iteration and source stepping in part of the runs, with the whole loop and the start-up cell at the corner supply. Nodesets for the outputs and the timers did not remove it, and the cause inside the loop is still open. The run signoff sim signoff/cobble_bias.toml match --samples 200 --seed 7 gave a value in all 200 samples (the first cut lost 4 of them), 166 of them with at least one operating point from the fallback. Its output-to-output sigma is 0.62%, which meets the 1% row and misses the 0.5% stretch bar that the 30 samples of CI meet (0.45%).
 
 Wake-up missed at ss with wcs passives, 1.08 V, 110 C
 ----------------------------------------------------

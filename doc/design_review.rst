@@ -121,7 +121,7 @@ The first cut met every locked row at the three corners on the schematic. A revi
    * - C2
      - Phase margin falls to 49 deg at ss with bcs passives, boosted.
      - risks stability after extraction
-     - RZ 68 um and a boost of three times the tail. At least 75 deg on the schematic at every signoff corner, and 71.4 deg on the extracted core alone at ss_bcs_cold.
+     - RZ 68 um and a boost of three times the tail. At least 75 deg on the schematic at every signoff corner. On the extracted core, 71.4 deg alone and 69.3 deg in the whole circuit at ss_bcs_cold, 76.6 deg at the crossings.
      - loop bench (whole circuit, extracted core), stability_core row of signoff/cobble_core.toml, make crossings.
    * - C3
      - Benches stop at crossings (timestep too small at the trim drive, failed operating points), mismatch samples lose their value, and operating points converge only by the transient fallback.

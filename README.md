@@ -39,31 +39,37 @@ The current comes from zero-temperature-coefficient (ZTC) biasing. An op-amp hol
 | pin | direction | level | function |
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | one supply |
-| en | input | CMOS, vdd | high runs, low powers down |
-| trim0..trim4 | input | CMOS, vdd | trim code, trim4 most significant, static while en is high. A higher code gives more current (R = R_max - code x dR). |
+| en | input | CMOS, vdd | high runs, low powers down. Only the enable buffer sees it, so an unpowered IP keeps its outputs off whatever en does. |
+| trim0..trim4 | input | CMOS, vdd | trim code, trim4 most significant, static while en is high. A higher code gives more current (R = R_max - code x dR). Each pin drives two small logic gates, gated inside by the buffered enable. |
 | iout0..iout3 | output | 0.55 to 0.8 V | 20 uA sinks, each into the next stage's PMOS mirror |
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet), from the run `signoff run signoff/cobble_bias.toml` on this tree, with every block on transistors. The worst value over the corners tt (1.2 V, 27 C), slow_cold (ss, wcs passives, 1.08 V, 0 C) and fast_hot (ff, bcs passives, 1.32 V, 110 C) is shown, and the mismatch rows use 30 fixed-seed samples at tt. Every bench trims its own code at 27 C and 1.2 V with the outputs held at 0.675 V.
+The figures below come from the run `signoff run signoff/cobble_bias.toml` on this tree, with the core (op-amp, loop and mirror) simulated from its extracted layout (capacitance only) and the start-up, trim ladder and power-down cells from their schematics, every block on transistors. signoff labels such rows "met on the schematic" because three cells are still schematic. The stack_saturation row is the exception, because its bench wires the core's leaves from their schematics to read device margins. The worst value over five corners is shown: tt (1.2 V, 27 C), slow_cold (ss, wcs passives, 1.08 V, 0 C), fast_hot (ff, bcs passives, 1.32 V, 110 C), ss_bcs_cold (ss, bcs passives, 1.08 V, 0 C) and ff_wcs_hot_low (ff, wcs passives, 1.08 V, 110 C). The mismatch rows use 30 fixed-seed samples at tt. Every bench trims its own code at 27 C and 1.2 V with the outputs held at 0.675 V, so every current figure is after trim except the untrimmed spread below.
 
-| row | limit | worst | where |
-|---|---|---|---|
-| function (supply ramp, enable, trimmed code) | at most 5% | 0.67% | fast_hot |
-| output current after trim, 0 to 110 C, outputs at 0.55 and 0.8 V | at most 5% | 0.85% | tt, 1.08 V, 0.55 V |
-| the same, each mismatch sample trimmed on its own | at most 5% | 1.74% | tt sample 16 |
-| the same, outputs at 1.0 V (own row) | at most 5% | 0.67% | fast_hot, 1.32 V |
-| temperature coefficient, box method | at most 300 ppm/C (stretch 120) | 47 ppm/C | fast_hot, 1.32 V, 0.8 V |
-| supply sensitivity, 1.08 to 1.32 V | at most 2% | 0.35% | fast_hot, 110 C |
-| output-to-output mismatch, sigma | at most 1% (stretch 0.5%) | 0.69% | tt, 30 samples |
-| wake-up to 1% after a 10 ns enable edge | at most 2 us | 1.18 us | slow_cold |
-| power-down supply current | at most 300 nA | 108 nA | fast_hot (every corner run) |
-| power-down output current | at most 5 nA | 0.69 nA | fast_hot (every corner run) |
-| active supply current, outputs excluded | at most 72 uA | 34.2 uA (35.7 uA at fast_hot) | tt |
-| loop phase margin, tail normal and boosted | at least 45 deg | 67.8 deg | slow_cold, boosted |
-| start-up after 1 us and 100 us supply ramps | at most 10 us | 1.01 us | slow_cold, 1 us ramp |
+| row | limit | worst | where | view |
+|---|---|---|---|---|
+| function (supply ramp, enable, trimmed code) | at most 5% | 1.37% | ff_wcs_hot_low | extracted core |
+| output current after trim, 0 to 110 C, outputs at 0.55 and 0.8 V | at most 5% | 2.03% | ff_wcs_hot_low, 1.32 V, 0.8 V | extracted core |
+| the same, each mismatch sample trimmed on its own | at most 5% | 2.44% | tt sample 28, 1.32 V, 0.8 V | extracted core |
+| the same, outputs at 1.0 V (own row) | at most 5% | 2.21% | ff_wcs_hot_low, 1.32 V | extracted core |
+| temperature coefficient, box method | at most 300 ppm/C (stretch 120) | 96 ppm/C | fast_hot, 1.32 V, 0.8 V | extracted core |
+| supply sensitivity, 1.08 to 1.32 V | at most 2% | 0.61% | ff_wcs_hot_low, 110 C | extracted core |
+| output-to-output mismatch, sigma | at most 1% (stretch 0.5%) | 0.45% | tt, 30 samples | extracted core |
+| wake-up to 1% after a 10 ns enable edge | at most 2 us | 1.35 us | ff_wcs_hot_low | extracted core |
+| power-down supply current, pins included | at most 300 nA | 112 nA | fast_hot (every corner run) | extracted core |
+| power-down output current | at most 5 nA | 1.49 nA | fast_hot (every corner run) | extracted core |
+| output current with the IP unpowered and en high (own row) | at most 5 nA | 1.49 nA | fast_hot | extracted core |
+| active supply current, outputs excluded | at most 72 uA | 34.5 uA (35.7 uA at fast_hot) | tt | extracted core |
+| loop phase margin, tail normal and boosted | at least 45 deg | 69.3 deg | ss_bcs_cold | extracted core |
+| start-up after 1 us and 100 us supply ramps | at most 10 us | 1.13 us | ff_wcs_hot_low, 1 us ramp | extracted core |
+| least V_DS - V_DSsat of the units and output cascodes, outputs at 0.55 V (own row) | at least 0 mV | 16.3 mV | fast_hot, 1.08 V | schematic core |
 
-The trim sweep at tt covers 14.8 to 25.8 uA (code 0 to 31), the typical die lands on code 18 and the largest step is 2.2%. The stretch bar on output mismatch is missed. The model row, the core's layout and extraction, and the planted faults are not built yet; signoff/pending lists them with their reasons.
+`signoff run signoff/cobble_core.toml` passes on the core alone: zero DRC errors in the kit's deck, an LVS match, 71.4 deg of loop phase margin at ss_bcs_cold (its worst corner) on the extracted core, and the planted layout fault caught. The project's own latch-up script gives 15.3 um as the largest distance from N+ to a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. The planted circuit fault (start-up never released) is caught by the function row.
+
+From `make trim-range` (extracted core), the typical die covers 14.5 to 29.0 uA from code 0 to code 31 and lands on code 17, where the step is 2.3%. The fifteen crossings of MOS and resistor corners land on codes 4 to 27. Before trim, code 16 lies 1.3% below 20 uA on the typical die and 23% below to 27% above over those crossings (untrimmed, 27 C, 1.2 V). Both stretch bars are met in this run, but a 200-sample match run with seed 7 gives a mismatch sigma of 0.62%, above the 0.5% stretch bar. The replica's cascode stays 20 to 41 mV short of saturation at every corner, which doc/design_notes.rst explains. The model row and its planted fault are not built yet, and signoff/pending lists them. The crossings kept out of CI are run by `make crossings`, and their results are in doc/design_notes.rst.
+
+![Layout of cobble_core](doc/layout_cobble_core.png)
 
 ## ZTC point of the unit
 

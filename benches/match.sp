@@ -26,7 +26,6 @@ let pair = 100*(i(vam0) - i(vam1))/imean
 let pairfar = 100*(i(vam0) - i(vam3))/imean
 echo "pair_pct = $&pair"
 echo "pair_03_pct = $&pairfar"
-
 .endc
 
 .end

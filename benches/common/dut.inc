@@ -44,4 +44,3 @@ rfx0 out0 fix 1
 rfx1 out1 fix 1
 rfx2 out2 fix 1
 rfx3 out3 fix 1
-

@@ -11,6 +11,7 @@ alter @vsup[pwl] = [ 0 1.2 1 1.2 ]
 alter ven dc=1.2
 alter @ven[pwl] = [ 0 1.2 1 1.2 ]
 alter vld dc=1.2
+set trim_level = 1.2
 
 * the gate logic of the ladder starts far from its state, so every later operating point skips gmin stepping
 * and goes to source stepping, which fails less often here after a failed gmin stepping
@@ -108,17 +109,9 @@ if $?trim_sweep
 end
 
 * the chosen code at the corner supply
+set trim_level = $vcorner
 let code = $best
-let level0 = $vcorner*(code - 2*floor(code/2))
-let level1 = $vcorner*(floor(code/2) - 2*floor(code/4))
-let level2 = $vcorner*(floor(code/4) - 2*floor(code/8))
-let level3 = $vcorner*(floor(code/8) - 2*floor(code/16))
-let level4 = $vcorner*floor(code/16)
-alter vt0 dc=$&level0
-alter vt1 dc=$&level1
-alter vt2 dc=$&level2
-alter vt3 dc=$&level3
-alter vt4 dc=$&level4
+.include code_levels.inc
 
 * back to the run's own corner, fixture opened
 option temp=$tcorner

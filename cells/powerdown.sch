@@ -167,13 +167,10 @@ C {lab_pin.sym} 1600 870 0 1 {name=l81 lab=pulse_n}
 C {lab_pin.sym} 1600 930 0 1 {name=l82 lab=vss}
 T {wire load} 1560 950 0 0 0.2 0.2 {}
 
-T {pre-charge injectors, each sets its own current (scale w)} -60 1080 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M19 l=2u w=1.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1230 0 1 {name=l83 lab=vg}
-C {lab_pin.sym} -20 1200 0 0 {name=l84 lab=pulse_n}
-C {lab_pin.sym} 20 1170 0 1 {name=l85 lab=vdd}
-C {lab_pin.sym} 20 1200 0 1 {name=l86 lab=vdd}
-T {20 uA into vg at tt} -60 1250 0 0 0.2 0.2 {}
+T {pre-charge injectors for vcas and nbias, each sets its own current (scale w)} -60 1080 0 0 0.4 0.4 {}
+T {vg has no injector: one of 1.35u/2u held the replica at 40 to 76 uA for the whole pulse,
+and the outputs peaked 1.6 to 2.8 times above final; the loop's own source
+charges vg at its final current instead} -60 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=M20 l=2u w=0.33u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1230 0 1 {name=l87 lab=vcas}
 C {lab_pin.sym} 380 1200 0 0 {name=l88 lab=pulse_n}

@@ -111,3 +111,10 @@ C {sg13g2_pr/cap_cmim.sym} 450 -150 0 0 {name=CC model=cap_cmim w=45e-6 l=45e-6 
 C {lab_pin.sym} 450 -180 0 1 {name=l67 lab=nz}
 C {lab_pin.sym} 450 -120 0 1 {name=l68 lab=out}
 T {3 pF for a loop near 1 MHz with a plant gain near 3} 480 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MOPU l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 30 0 1 {name=l90 lab=o1}
+C {lab_pin.sym} 1080 0 0 0 {name=l91 lab=en}
+C {lab_pin.sym} 1120 -30 0 1 {name=l92 lab=vdd}
+C {lab_pin.sym} 1120 0 0 1 {name=l93 lab=vdd}
+T {holds o1 and so M6 off in power-down: a floating o1 leaked down over 1 ms and
+slowed the next wake-up to 3 us; long L, weak, leaks little while on} 1000 -60 0 0 0.2 0.2 {}

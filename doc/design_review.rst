@@ -153,3 +153,8 @@ The first cut met every locked row at the three corners on the schematic. A revi
      - a planted fault that proves nothing
      - Replaced by a start-up release device with its gate on vss, so the injector is never released. A release on vg was tried on a copy in the first cut and still woke within 1.18 us, because nbias is pre-charged too, so it was dropped. The layout fault leaves out the mirror's guard ring and ties.
      - [[fault]] startup_never_released (function_tt) in signoff/cobble_bias.toml, [[fault]] mirror_ties_missing (measure.layout_rules) in signoff/cobble_core.toml.
+   * - C9
+     - Every enable edge overshoots. The pre-charge holds vg at 0.62 to 0.73 V for about 300 ns, and the outputs peak at 2.6 to 3.8 times their final 20 uA after 20 ns to 1 ms of power-down. A clock generator or converter waking on this bias sees the spike, and the wakeup row only looks at the 1% band.
+     - risks the next stage
+     - No pre-charge of vg, so the loop's own source charges it at its final current. A weak PMOS holds the op-amp's first-stage output at vdd in power-down, so a long power-down no longer slows the next wake-up. Peak 1.5 to 4.6%, wake-up 0.84 to 1.14 us.
+     - wake bench (peak_pct), project row wake_overshoot at every corner, trials in doc/design_notes.rst.

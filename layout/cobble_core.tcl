@@ -9,6 +9,7 @@ set mpb_w 2;        set mpb_l 4
 set load_w 1;       set load_l 2        ;# XM3, XM4
 set m6_w 24;        set m6_l 2;         set m6_nf 4
 set mpl_w 1;        set mpl_l 20
+set mopu_w 0.3;     set mopu_l 2        ;# XMOPU, o1 pull-up in power-down
 set inv_p_w 0.6;    set inv_n_w 0.3;    set inv_l 0.13   ;# XMIEP/XMIEN, XMIBP/XMIBN
 set m5_w 0.5;       set m5_l 4
 set m5b_w 1;        set m5b_l 4
@@ -489,14 +490,15 @@ set p_right [row [expr {$core_x0 + 1.0}] $p_y 0.2 [list \
     [list m4 sg13_lv_pmos $load_w $load_l 1] \
     [list m6 sg13_lv_pmos $m6_w $m6_l $m6_nf] \
     [list miep sg13_lv_pmos $inv_p_w $inv_l 1] \
-    [list mibp sg13_lv_pmos $inv_p_w $inv_l 1]]]
-set p_names {pdummy1 mpr_a mps_a mps_b mpr_b pdummy2 mpc mpb m3 m4 m6 miep mibp}
+    [list mibp sg13_lv_pmos $inv_p_w $inv_l 1] \
+    [list mopu sg13_lv_pmos $mopu_w $mopu_l 1]]]
+set p_names {pdummy1 mpr_a mps_a mps_b mpr_b pdummy2 mpc mpb m3 m4 m6 miep mibp mopu}
 set p_top [row_top $p_names]
 
 foreach {name drain gate} {
     pdummy1 vdd vdd   mpr_a vg pg   mps_a vr pg   mps_b vr pg   mpr_b vg pg   pdummy2 vdd vdd
     mpc vcas pg   mpb nbias pg   m3 d1 d1   m4 o1 d1   m6 out o1
-    miep enb ena   mibp boostb boost
+    miep enb ena   mibp boostb boost   mopu o1 ena
 } {
     pins_down $name S c1 vdd
     pins_down $name D c1 $drain

@@ -7,6 +7,11 @@ interpolated between samples. A run's figure is the latest output, and the
 overall figure is the worst run. Outputs that never leave the band after the
 trigger are an error, unless --settled-ok says that this can happen (the
 supply ramp of the start-up bench can be slower than the circuit).
+
+With --peak NAME it also prints the largest overshoot in the same windows: the
+highest sample of any output, as a percentage above that output's final value
+(for a negative final value, the most negative sample). An output that never
+passes its final value gives 0, so the figure is never negative.
 """
 
 import argparse
@@ -38,7 +43,7 @@ def exit_time(time, error, limit):
     return time[last] + fraction * (time[last + 1] - time[last])
 
 
-def settling_time(table, options, final, start, stop):
+def edge_window(table, options, start, stop):
     time = table.real(options.time)
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{table.path}: column {options.time!r} goes backwards")
@@ -54,6 +59,21 @@ def settling_time(table, options, final, start, stop):
     window = (time >= begin) & (time <= stop)
     if np.count_nonzero(window) < 2:
         raise MeasureError(f"{table.path}: fewer than two samples between the trigger at {begin:g} s and the end")
+    return time, begin, window
+
+
+def peak_overshoot(table, options, final, start, stop):
+    """Largest excursion past the final value after the edge, in percent of it, at least 0."""
+    _, _, window = edge_window(table, options, start, stop)
+    worst = 0.0
+    for name, target in zip(options.outputs, final):
+        ratio = table.real(name)[window] / target
+        worst = max(worst, (float(np.max(ratio)) - 1.0) * 100.0)
+    return worst
+
+
+def settling_time(table, options, final, start, stop):
+    time, begin, window = edge_window(table, options, start, stop)
     settled = begin
     for name, target in zip(options.outputs, final):
         error = np.abs(table.real(name)[window] - target)
@@ -129,6 +149,8 @@ def main():
     parser.add_argument("--time", default="time", help="time column")
     parser.add_argument("--band", type=float, default=0.01, help="settling band as a fraction of the final value")
     parser.add_argument("--unit", choices=UNITS, default="us", help="unit of the printed figures")
+    parser.add_argument("--peak", metavar="NAME",
+                        help="also print the worst overshoot above the final value, in percent, under NAME")
     parser.add_argument("--settled-ok", action="store_true",
                         help="outputs already inside the band at the trigger give 0 (a slow supply ramp)")
     options = parser.parse_args()
@@ -144,20 +166,26 @@ def main():
     stops = per_run(options.stop, len(runs), "--stop")
     final = final_values(folder, options)
 
-    names = [options.name] + [name for name, _ in runs if name]
+    names = [options.name] + [name for name, _ in runs if name] + ([options.peak] if options.peak else [])
     if len(set(names)) != len(names):
         raise MeasureError(f"figure names must differ: {' '.join(names)}")
 
     scale = UNITS[options.unit]
     figures = []
+    peaks = []
     for (name, path), start, stop in zip(runs, starts, stops):
         if stop <= start:
             raise MeasureError(f"{path}: window ends at {stop:g} s, before its start at {start:g} s")
-        seconds = settling_time(read_table(folder / path), options, final, start, stop)
+        table = read_table(folder / path)
+        seconds = settling_time(table, options, final, start, stop)
         figures.append((name, seconds * scale))
+        peaks.append(peak_overshoot(table, options, final, start, stop))
 
     worst = max(value for _, value in figures)
-    report([(options.name, worst)] + [(name, value) for name, value in figures if name])
+    lines = [(options.name, worst)] + [(name, value) for name, value in figures if name]
+    if options.peak:
+        lines.append((options.peak, max(peaks)))
+    report(lines)
 
 
 if __name__ == "__main__":

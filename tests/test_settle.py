@@ -270,3 +270,74 @@ def test_settled_ok_still_measures_a_late_output(tmp_path):
     assert code == 0, error
     trigger = 0.95e-6
     assert figures["settle_us"] == pytest.approx((1e-6 + 1e-6 * np.log(100) - trigger) * 1e6, rel=0.01)
+
+
+def overshoot_table(path, start, peaks, stop=20e-6, points=4001):
+    # each output rises to final * (1 + peak) at 1 us after the edge and decays back with 1 us
+    time = np.linspace(0, stop, points)
+    elapsed = np.clip(time - start, 0, None)
+    columns = {"time": time, "v(en)": enable(time, [start])}
+    for name, peak in zip(OUTPUTS, peaks):
+        bump = peak * (elapsed / 1e-6) * np.exp(1 - elapsed / 1e-6)
+        columns[name] = step(time, start, 0.1e-6) * (1 + bump)
+    return write_table(path, columns)
+
+
+def test_peak_of_a_known_bump(tmp_path):
+    name = overshoot_table(tmp_path / "wake.txt", 2e-6, [0.30, 0.10, 0.05, 0.0])
+    code, figures, error = settle(tmp_path, "--run", name, "--name", "settle_us", "--peak", "peak_pct", *EDGE)
+    assert code == 0, error
+    # the step is 1 - exp(-10) at the bump's top, so the peak is a hair under 30%
+    assert figures["peak_pct"] == pytest.approx(30.0, abs=0.05)
+
+
+def test_peak_of_a_plain_step_is_zero(tmp_path):
+    name = wake_table(tmp_path / "wake.txt", 2e-6, [1e-6] * 4)
+    code, figures, error = settle(tmp_path, "--run", name, "--name", "settle_us", "--peak", "peak_pct", *EDGE)
+    assert code == 0, error
+    assert figures["peak_pct"] == 0.0
+
+
+@pytest.mark.parametrize("order", [("small", "large"), ("large", "small")])
+def test_peak_takes_the_worst_run_and_output_in_either_order(tmp_path, order):
+    peaks = {"small": [0.02, 0.04, 0.03, 0.01], "large": [0.05, 0.01, 0.12, 0.02]}
+    runs = []
+    for label in order:
+        name = overshoot_table(tmp_path / f"wake_{label}.txt", 2e-6, peaks[label])
+        runs += ["--run", name]
+    code, figures, error = settle(tmp_path, *runs, "--name", "settle_us", "--peak", "peak_pct", *EDGE)
+    assert code == 0, error
+    assert figures["peak_pct"] == pytest.approx(12.0, abs=0.05)
+
+
+def test_peak_of_negative_currents_counts_the_most_negative_sample(tmp_path):
+    time = np.linspace(0, 20e-6, 4001)
+    elapsed = np.clip(time - 2e-6, 0, None)
+    columns = {"time": time, "v(en)": enable(time, [2e-6])}
+    for name in OUTPUTS:
+        columns[name] = -step(time, 2e-6, 0.1e-6) * (1 + 0.25 * (elapsed / 1e-6) * np.exp(1 - elapsed / 1e-6))
+    write_table(tmp_path / "neg.txt", columns)
+    code, figures, error = settle(tmp_path, "--run", "neg.txt", "--name", "settle_us", "--peak", "peak_pct",
+                                  "--trigger", "v(en)", "--level", "1.2", f"--final-value={-FINAL}")
+    assert code == 0, error
+    assert figures["peak_pct"] == pytest.approx(25.0, abs=0.05)
+
+
+def test_peak_before_the_edge_is_not_counted(tmp_path):
+    time = np.linspace(0, 20e-6, 4001)
+    columns = {"time": time, "v(en)": enable(time, [5e-6])}
+    for name in OUTPUTS:
+        # a spike of twice the final value 1 us before the edge, then a plain step
+        spike = 2 * FINAL * np.exp(-(((time - 4e-6) / 0.1e-6) ** 2))
+        columns[name] = spike + step(time, 5e-6, 0.5e-6)
+    write_table(tmp_path / "early.txt", columns)
+    code, figures, error = settle(tmp_path, "--run", "early.txt", "--name", "settle_us", "--peak", "peak_pct", *EDGE)
+    assert code == 0, error
+    assert figures["peak_pct"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_peak_name_must_differ_from_the_settle_name(tmp_path):
+    name = wake_table(tmp_path / "wake.txt", 2e-6, [1e-6] * 4)
+    code, _, error = settle(tmp_path, "--run", name, "--name", "settle_us", "--peak", "settle_us", *EDGE)
+    assert code != 0
+    assert "must differ" in error

@@ -1,12 +1,28 @@
+# the kit and the tools, checked before anything starts so that a missing one is named
+KIT_GOALS := $(filter-out clean test plots datasheet-table,$(or $(MAKECMDGOALS),all))
+ifneq ($(KIT_GOALS),)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: point it at the folder that holds the kit ihp-sg13g2, for example make PDK_ROOT=/opt/pdk)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc),)
+$(error the kit ihp-sg13g2 is not under PDK_ROOT=$(PDK_ROOT): no $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc)
+endif
+NEEDED_TOOLS := xschem ngspice magic openvaf python3 $(if $(filter signoff crossings trim-range,$(KIT_GOALS)),signoff)
+MISSING_TOOLS := $(foreach tool,$(NEEDED_TOOLS),$(if $(shell command -v $(tool)),,$(tool)))
+ifneq ($(strip $(MISSING_TOOLS)),)
+$(error missing tools on PATH: $(MISSING_TOOLS))
+endif
+endif
+
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 CELLS := ztc_opamp ztc_loop ztc_mirror startup trim_ladder powerdown
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists test signoff clean
+.PHONY: all netlists model test signoff clean
 
-all: netlists
+all: netlists gds model
 
 netlists: $(NETLISTS)
 
@@ -16,10 +32,17 @@ build/cells/%.spice: cells/%.sch
 	$(XSCHEM) --tcl 'set undo_type memory' -o build/cells -N $*.spice $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+# behavioural model, compiled for ngspice's pre_osdi
+model: build/model/cobble_bias.osdi
+
+build/model/cobble_bias.osdi: model/cobble_bias.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 test:
 	python3 -m pytest -q tests
 
-signoff: netlists gds
+signoff: netlists gds model
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 
 clean:
@@ -69,3 +92,4 @@ layout-png: doc/layout_cobble_core.png
 
 doc/layout_cobble_core.png: build/gds/cobble_core.gds layout/core_gds.py
 	$(PYTHON_EXE) layout/core_gds.py picture $< $@
+include mk/datasheet.mk

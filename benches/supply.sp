@@ -16,6 +16,9 @@ option method=gear reltol=1e-4 chgtol=1e-16 trtol=1
 
 * IP supply swept, loads stay at vdd
 dc vsup 1.08 1.32 0.02
+set wr_singlescale
+set wr_vecnames
+wrdata supply.txt i(vam0) i(vam1) i(vam2) i(vam3)
 let spans = vector(4)
 let i0 = i(vam0)
 let i1 = i(vam1)

@@ -113,6 +113,27 @@ Wake-up missed at ss with wcs passives, 1.08 V, 110 C
 
 The first run of make crossings gave a wake-up of 2.18 us at ss_wcs_hot_low, after every power-down time alike. The waveforms showed the cause. While the tail is boosted the op-amp's systematic offset moves, and the outputs sat 1.5% below their final value until the boost pulse ended 1.75 us after the enable edge, where the loop stepped to its final value and took another 0.4 us to settle. The boost timer's capacitor C6 went from 14 um to 10 um square, which about halves the pulse, and the wake-up at that crossing is now 1.48 us (0.74 to 1.48 us over the six crossings, 0.83 to 1.48 us with the signoff corners added).
 
+Wake-up overshoot from the vg pre-charge
+----------------------------------------
+
+With the loop nodes saved, the wake bench showed every enable edge overshooting. The power-down cell's pre-charge pulse drove a 1.35 um by 2 um PMOS (M19) into vg for its whole length, about 300 ns. The replica sank that current on top of the loop's own, vg rose to 0.62 to 0.73 V against 0.43 to 0.49 V final, and the outputs peaked at 2.6 to 3.8 times their final value (fast_hot 76 uA, ff_wcs_hot_low 53 uA, slow_cold 56 uA, tt 68 uA). The wakeup row only looks at the 1% band, so it passed.
+
+The first trial removed M19 and kept the pre-charge of vcas and nbias. The loop's own source then charges vg at its final current, and the peak fell to 1.4 to 4.2% at the five corners with the wake-up unchanged or faster, after 1 us and 20 ns of power-down. After 1 ms of power-down, though, the wake-up took 3.04 us at ff_wcs_hot_low and 1.36 us at fast_hot. The op-amp's first-stage output o1 floats while the tail is off. A falling enable edge lifts it to about 1.2 V through the compensation capacitor, and over 1 ms it leaks down to 0.96 V. At the next edge the start-up injector pulls pg down, the capacitor drags o1 further down, and M6 turns on and fights the injector, so the loop started at the op-amp's slew rate. M19 had hidden this by pumping vg directly.
+
+The op-amp now has a weak PMOS (MOPU, 0.3 um by 2 um) that holds o1 at vdd while the enable is low, so M6 is off and the compensation capacitor has the same charge after any power-down time. The wake bench now prints peak_pct, the largest output after any edge in percent above its final value, and the project row wake_overshoot holds it to 20%. At the five corners the peak is 1.5 to 4.6% and the wake-up 0.84 to 1.14 us, the 1 ms case no slower than the others (signoff sim ... wake, extracted core with MOPU drawn, other cells on their schematics).
+
+Model fit missed the supply dependence at ss with bcs passives
+-------------------------------------------------------------
+
+The first fit of the Verilog-A model took one supply slope from code 16 at 27 C. At ss_bcs_cold the model then differed from the transistors by 1.76% (code 31, 1.08 V, 110 C), close to the 2% row, while tt gave 0.56%. The supply dependence of the outputs is neither linear nor the same at every code and temperature there (code 16 at 27 C reads 25.37, 25.30 and 25.33 uA at 1.08, 1.2 and 1.32 V). The supply factor now has terms in the output current, the temperature and the square of the supply, fitted to codes 0, 16 and 31 at 0, 55 and 110 C, and the worst difference at ss_bcs_cold fell to 0.92%.
+
+In the first run of that fit one block operating point (27 C, 1.08 V, code 0) landed on a wrong state with vr and vg 120 mV apart and 4 uA in the loop, and the supply fit was useless (66% residue, 8.7% model error at tt). The block points away from 27 C are now temperature sweeps from 110 C down, each point starting from the last, and the bench stops with an error when vr and vg of any block point are more than 20 mV apart.
+
+First point of the supply sweeps
+--------------------------------
+
+The supply bench sweeps 1.08 to 1.32 V from a fresh operating point at 1.08 V. In two of the ten sweeps of the sign-off run (fast_hot at 0 C, slow_cold at 110 C) that first point stands 0.2 to 0.26% away from the line through the rest, so it is a different operating point and not the continuation. The span_pct figure includes it, so it can only read high. The cause has not been found.
+
 Crossings outside CI
 --------------------
 

@@ -49,21 +49,42 @@ class Table:
         return column
 
 
-def read_table(path):
+def read_text(path):
+    """A text file's contents, with a one-line error for a missing, unreadable or empty file."""
     path = Path(path)
     try:
         text = path.read_text()
     except FileNotFoundError:
         raise MeasureError(f"{path}: missing file") from None
     except IsADirectoryError:
-        raise MeasureError(f"{path}: is a directory, not a table") from None
+        raise MeasureError(f"{path}: is a directory, not a file") from None
     except UnicodeDecodeError:
         raise MeasureError(f"{path}: not a text file") from None
     except OSError as error:
         raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
-
     if not text.strip():
         raise MeasureError(f"{path}: empty file")
+    return text
+
+
+def write_atomic(path, content):
+    """Write under a temporary name and rename, so a failure leaves the old file in place."""
+    path = Path(path)
+    temporary = path.with_name(f".{path.name}.part")
+    try:
+        if isinstance(content, bytes):
+            temporary.write_bytes(content)
+        else:
+            temporary.write_text(content)
+        os.replace(temporary, path)
+    except BaseException:
+        temporary.unlink(missing_ok=True)
+        raise
+
+
+def read_table(path):
+    path = Path(path)
+    text = read_text(path)
 
     # a writer that was cut off leaves the last line open
     if not text.endswith("\n"):

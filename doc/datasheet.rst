@@ -1,0 +1,153 @@
+cobble-bias datasheet
+=====================
+
+cobble-bias is a bias-current IP for IHP SG13G2. It sinks four 20 uA currents that hold within 5% over process, a 1.08 to 1.32 V supply and 0 to 110 C after one trim at 27 C and 1.2 V. An enable pin powers it down to about 100 nA and wakes it within about 1 us, without a current spike on the outputs.
+
+The current comes from zero-temperature-coefficient (ZTC) biasing. An op-amp holds the voltage across an rppd resistor equal to the gate voltage of a diode-connected sg13_lv NMOS replica, so the loop current is V_G / R. The replica runs just above its ZTC point, where V_G rises with temperature at the resistor's own rate, so V_G / R is flat to first order. Four cascoded copies of the replica, each of two units placed common-centroid with it, are the outputs. A 5-bit code on pins trims R once per die.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+     - one supply domain
+   * - en
+     - input
+     - CMOS, read at vdd / 2
+     - high runs, low powers down. Only the enable buffer sees the pin, so an unpowered IP keeps its outputs off whatever en does.
+   * - trim0 to trim4
+     - input
+     - CMOS, read at vdd / 2
+     - trim code, trim4 most significant, static while en is high. A higher code gives more current. The pins drive only small logic gates, which are gated inside by the buffered enable.
+   * - iout0 to iout3
+     - output
+     - 0.55 to 0.8 V
+     - 20 uA sinks, each into the next stage's PMOS mirror
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+     - Note
+   * - supply vdd
+     - 1.08 to 1.32 V
+     - 
+   * - temperature
+     - 0 to 110 C
+     - 
+   * - output voltage
+     - 0.55 to 0.8 V
+     - the outputs work to 1.0 V (own row iout_trimmed_high_vout)
+   * - output load
+     - a diode-connected PMOS mirror and 1 pF each
+     - the benches use sg13_lv_pmos 40 um by 0.5 um on its own supply
+   * - logic drive
+     - 1 kOhm and 50 fF per pin
+     - as in every bench
+
+Trim procedure
+--------------
+
+The code is searched once per die at 27 C and 1.2 V, with every output held at 0.675 V and en high. The search sets one bit at a time from trim4 down, each time keeping the bit where the mean output current stays at or below 20 uA. It then compares the code found with the next one up and keeps the nearer to 20 uA. The step beside the chosen code is 1.85 to 2.81% over the corners, and the code lands between 4 and 27 over the fifteen crossings of MOS and resistor corners (make trim-range), so three sigma of local spread still fits. Every bench of the sign-off runs this search on its own die before it measures, so every figure below is after trim unless it is marked otherwise.
+
+Power-down and wake-up
+----------------------
+
+With en low, the buffered enable opens the mirror's leg switches (thick-oxide NMOS), turns off every source of the loop by pulling pg to vdd, and discharges vg, vcas and nbias. The trim bits and the op-amp's sink bias are gated by the same buffered enable, and a weak PMOS holds the op-amp's first-stage output at vdd, so the state after any power-down time is the same.
+
+A rising enable edge releases the loop and starts two one-shots. The first pre-charges vcas and nbias for about 300 ns. The second boosts the op-amp's tail to three times its current for about 0.5 to 1 us, for speed. The start-up cell pulls pg down until the resistor branch conducts. The loop's own source charges vg at its final current, so the outputs rise with at most a few percent of overshoot and settle within 1% in about 1 us.
+
+Electrical characteristics
+--------------------------
+
+.. include:: datasheet_results.rst
+
+Before trim
+-----------
+
+The trim transfer comes from the model bench's block run at each corner of the same sign-off run (27 C, 1.2 V, outputs at 0.675 V, extracted core, other cells schematic). These figures are before trim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 16
+     - Code 31
+     - Chosen code
+     - Step beside it
+   * - tt
+     - 14.47 uA
+     - 19.75 uA (-1.3%)
+     - 28.97 uA
+     - 17
+     - 2.29%
+   * - slow_cold
+     - 14.37 uA
+     - 19.43 uA (-2.9%)
+     - 28.21 uA
+     - 17
+     - 2.23%
+   * - fast_hot
+     - 14.68 uA
+     - 20.25 uA (+1.3%)
+     - 30.12 uA
+     - 15
+     - 2.26%
+   * - ss_bcs_cold
+     - 18.57 uA
+     - 25.30 uA (+26.5%)
+     - 37.21 uA
+     - 4
+     - 1.85%
+   * - ff_wcs_hot_low
+     - 11.24 uA
+     - 15.40 uA (-23.0%)
+     - 22.65 uA
+     - 27
+     - 2.81%
+
+The largest step of any sweep is 3.1% (codes 30 to 31 at fast_hot), outside the codes that are used. make trim-range sweeps the fifteen crossings of MOS and resistor corners, and the chosen codes there run from 4 to 27 (table in doc/design_notes.rst).
+
+Plots
+-----
+
+.. image:: plot_temperature.png
+
+Output current against temperature at the chosen code, the whole circuit and the model, at every corner and both supplies.
+
+.. image:: plot_trim.png
+
+Trim transfer at 27 C and 1.2 V, outputs at 0.675 V, at every corner (transistors, before trim).
+
+.. image:: plot_supply.png
+
+Output current against supply at the chosen code, at every corner, at 0 C and 110 C. The first point of some sweeps (fast_hot at 0 C, slow_cold at 110 C) stands 0.2 to 0.26% off the rest, which doc/design_notes.rst records as a bench artifact.
+
+.. image:: plot_wake.png
+
+Wake-up after 1 us of power-down, normalised to the final current.
+
+Behavioural model
+-----------------
+
+model/cobble_bias.va models the IP from temperature, supply, trim code and enable to the four outputs and the supply current. Its equations and the block runs that give its parameters are in doc/model.rst. The model bench fits it at each corner and compares it with the whole circuit at 12 temperatures, both supplies and three codes. In the sign-off run the largest difference is 0.92% (ss_bcs_cold, model against extracted core) against the 2% of the model row, and the model and the transistors both give more current at higher codes. The model has no mismatch and a first-order wake-up, so it does not show the overshoot.
+
+Layout
+------
+
+The core (op-amp, loop and mirror) is drawn by layout/cobble_core.tcl and measures 85.4 um by 134.8 um (11,509 um2). The mirror's nine units sit in one row (A B C D R D C B A) between dummies, in a guard ring with substrate ties. The start-up, trim ladder and power-down cells are not drawn yet. Their schematics carry estimated wire loads.
+
+.. image:: layout_cobble_core.png

@@ -27,12 +27,12 @@ The current comes from zero-temperature-coefficient (ZTC) biasing. An op-amp hol
 |---|---|---|
 | cobble_bias | SPICE, spice/cobble_bias.spice | cobble_core, startup, trim_ladder, powerdown |
 | cobble_core | SPICE, spice/cobble_core.spice, and layout, layout/cobble_core.tcl | ztc_opamp, ztc_loop, ztc_mirror, drawn as one cell of 11,509 um2 |
-| ztc_opamp | xschem | NMOS pair in weak inversion (0.25 uA a side, 0.75 uA while boosted), PMOS mirror load, PMOS second stage with a sink biased from the buffered enable, 3 pF cap_cmim Miller capacitor with an rppd zero resistor |
+| ztc_opamp | xschem | NMOS pair in weak inversion (0.25 uA a side, 0.75 uA while boosted), PMOS mirror load, PMOS second stage with a sink biased from the buffered enable, 3 pF cap_cmim Miller capacitor with an rppd zero resistor, a weak PMOS that holds the first-stage output at vdd in power-down |
 | ztc_loop | xschem | matched PMOS sources for the replica and the resistor, eight fixed rppd strips, a cascode bias that follows vg, op-amp bias branch |
 | ztc_mirror | xschem | nine equal units (W 4.5 um, L 5 um) with weak-inversion cascodes and thick-oxide leg switches, replica in the middle |
 | trim_ladder | xschem, typed out by cells/trim_ladder_sch.py | 31 equal rppd strips in binary segments, each shorted by an NMOS switch sized for its segment and gated by the buffered enable |
 | startup | xschem | weak pull-up, injectors into pg, vg and nbias, released by vr |
-| powerdown | xschem | enable buffer (the only load on the en pin), pre-charge one-shot, boost timer, power-down switches |
+| powerdown | xschem | enable buffer (the only load on the en pin), one-shot pre-charge of vcas and nbias, boost timer, power-down switches |
 
 ## Pins
 
@@ -51,23 +51,26 @@ The figures below come from the run `signoff run signoff/cobble_bias.toml` on th
 |---|---|---|---|---|
 | function (supply ramp, enable, trimmed code) | at most 5% | 1.37% | ff_wcs_hot_low | extracted core |
 | output current after trim, 0 to 110 C, outputs at 0.55 and 0.8 V | at most 5% | 2.03% | ff_wcs_hot_low, 1.32 V, 0.8 V | extracted core |
-| the same, each mismatch sample trimmed on its own | at most 5% | 2.44% | tt sample 28, 1.32 V, 0.8 V | extracted core |
+| the same, each mismatch sample trimmed on its own | at most 5% | 2.39% | tt sample 29, 1.32 V, 0.8 V | extracted core |
 | the same, outputs at 1.0 V (own row) | at most 5% | 2.21% | ff_wcs_hot_low, 1.32 V | extracted core |
 | temperature coefficient, box method | at most 300 ppm/C (stretch 120) | 96 ppm/C | fast_hot, 1.32 V, 0.8 V | extracted core |
 | supply sensitivity, 1.08 to 1.32 V | at most 2% | 0.61% | ff_wcs_hot_low, 110 C | extracted core |
 | output-to-output mismatch, sigma | at most 1% (stretch 0.5%) | 0.45% | tt, 30 samples | extracted core |
-| wake-up to 1% after a 10 ns enable edge | at most 2 us | 1.35 us | ff_wcs_hot_low | extracted core |
-| power-down supply current, pins included | at most 300 nA | 112 nA | fast_hot (every corner run) | extracted core |
+| wake-up to 1% after a 10 ns enable edge | at most 2 us | 1.14 us | ff_wcs_hot_low | extracted core |
+| peak output after an enable edge, above final (own row) | at most 20% | 4.56% | ss_bcs_cold | extracted core |
+| power-down supply current, pins included | at most 300 nA | 111 nA | fast_hot (every corner run) | extracted core |
 | power-down output current | at most 5 nA | 1.49 nA | fast_hot (every corner run) | extracted core |
 | output current with the IP unpowered and en high (own row) | at most 5 nA | 1.49 nA | fast_hot | extracted core |
 | active supply current, outputs excluded | at most 72 uA | 34.5 uA (35.7 uA at fast_hot) | tt | extracted core |
-| loop phase margin, tail normal and boosted | at least 45 deg | 69.3 deg | ss_bcs_cold | extracted core |
-| start-up after 1 us and 100 us supply ramps | at most 10 us | 1.13 us | ff_wcs_hot_low, 1 us ramp | extracted core |
+| loop phase margin, tail normal and boosted | at least 45 deg | 69.1 deg | ss_bcs_cold | extracted core |
+| start-up after 1 us and 100 us supply ramps | at most 10 us | 0.84 us | slow_cold, 1 us ramp | extracted core |
 | least V_DS - V_DSsat of the units and output cascodes, outputs at 0.55 V (own row) | at least 0 mV | 16.3 mV | fast_hot, 1.08 V | schematic core |
+| Verilog-A model against the whole circuit, 0 to 110 C, both supplies, chosen code and codes 0 and 31 | at most 2% | 0.92% | ss_bcs_cold | model against extracted core |
+| higher code gives more current, model and transistors (own row) | 1 | 1 | every corner | model against extracted core |
 
-`signoff run signoff/cobble_core.toml` passes on the core alone: zero DRC errors in the kit's deck, an LVS match, 71.4 deg of loop phase margin at ss_bcs_cold (its worst corner) on the extracted core, and the planted layout fault caught. The project's own latch-up script gives 15.3 um as the largest distance from N+ to a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. The planted circuit fault (start-up never released) is caught by the function row.
+`signoff run signoff/cobble_core.toml` passes on the core alone: zero DRC errors in the kit's deck, an LVS match, 71.1 deg of loop phase margin at ss_bcs_cold (its worst corner) on the extracted core, and the planted layout fault caught. The project's own latch-up script gives 15.3 um as the largest distance from N+ to a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. The planted circuit faults are caught: a start-up that is never released by the function row, and trim bits 3 and 4 exchanged in the ladder by the model row (11.1 to 18.3% at the five corners).
 
-From `make trim-range` (extracted core), the typical die covers 14.5 to 29.0 uA from code 0 to code 31 and lands on code 17, where the step is 2.3%. The fifteen crossings of MOS and resistor corners land on codes 4 to 27. Before trim, code 16 lies 1.3% below 20 uA on the typical die and 23% below to 27% above over those crossings (untrimmed, 27 C, 1.2 V). Both stretch bars are met in this run, but a 200-sample match run with seed 7 gives a mismatch sigma of 0.62%, above the 0.5% stretch bar. The replica's cascode stays 20 to 41 mV short of saturation at every corner, which doc/design_notes.rst explains. The model row and its planted fault are not built yet, and signoff/pending lists them. The crossings kept out of CI are run by `make crossings`, and their results are in doc/design_notes.rst.
+From `make trim-range` (extracted core), the typical die covers 14.5 to 29.0 uA from code 0 to code 31 and lands on code 17, where the step is 2.3%. The fifteen crossings of MOS and resistor corners land on codes 4 to 27. Before trim, code 16 lies 1.3% below 20 uA on the typical die and 23% below to 27% above over those crossings (untrimmed, 27 C, 1.2 V). Both stretch bars are met in this run, but a 200-sample match run with seed 7 (before the wake-up mend) gives a mismatch sigma of 0.62%, above the 0.5% stretch bar. The replica's cascode stays 20 to 41 mV short of saturation at every corner, which doc/design_notes.rst explains. signoff/pending is empty. The crossings kept out of CI are run by `make crossings`, and their results are in doc/design_notes.rst.
 
 ![Layout of cobble_core](doc/layout_cobble_core.png)
 
@@ -87,15 +90,15 @@ This table is written by `make ztc` from the schematic-level device sweep of one
 
 ## Setup
 
-The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice, xschem, Magic, Python 3 with numpy, scipy, matplotlib, pytest and klayout, and the sign-off tool `signoff`. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on signoff/pending.
+The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice, xschem, Magic, OpenVAF, Python 3 with numpy, scipy, matplotlib, pillow, pytest and klayout, and the sign-off tool `signoff`. The Makefile names a missing kit or tool before it starts. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on signoff/pending.
 
-Build the netlists and the core's layout, and run the sign-off on every configuration:
+Build the netlists, the core's layout and the compiled model, and run the sign-off on every configuration:
 
     make signoff
 
-`make layout-rules` measures the latch-up tie distance (LU.b) and the wide-metal spacing rules on the core's GDS with the project's own script, and `make layout-png` redraws doc/layout_cobble_core.png.
+`make model` compiles model/cobble_bias.va to build/model/cobble_bias.osdi. `make layout-rules` measures the latch-up tie distance (LU.b) and the wide-metal spacing rules on the core's GDS with the project's own script, and `make layout-png` redraws doc/layout_cobble_core.png. After a sign-off run, `make plots` draws the datasheet's plots from the run's own data and `make datasheet-table` writes its results table (doc/datasheet_results.rst).
 
-Run the tests of the measurement scripts:
+Run the tests of the measurement scripts and of the compiled model:
 
     make test
 
@@ -103,5 +106,7 @@ Run the tests of the measurement scripts:
 
 ## Documents
 
+- doc/datasheet.rst: the reference manual for integration, with the results of the sign-off run and its plots.
+- doc/model.rst: the Verilog-A model's equations and the block runs that fit it.
 - doc/design_review.rst: the review of the architecture, with the failing cases and what covers them.
 - doc/design_notes.rst: the design failures met on the way, with their causes and fixes.

@@ -11,14 +11,14 @@ The first op-amp biased its second-stage sink M7 from nbias, like the tail. The 
 M7 is now biased from an enable-gated long-channel PMOS (MPL, 1 um by 20 um, about 1.5 uA) into a diode MNL, so its current does not depend on the loop. This also removes the negative conductance at pg that the plan budgeted against.
 
 Dead first stage left pg high after power-up at slow_cold
---------------------------------------------------------
+---------------------------------------------------------
 
 With the supply ramped at ss, 0 C and 1.08 V the loop stayed at zero current. At zero current vr, vg and nbias are all at 0 V, the input pair and tail are off, and o1 floats. When o1 floats low, M6 holds pg at vdd, far stronger than the start-up injector on pg.
 
 While its node su is high, the start-up cell now also feeds about 1 uA into vg and about 0.5 uA into nbias (MIVG, MINB). The tail then conducts, inn sits above inp, o1 rises and M6 turns off, so M7 and the injector pull pg down. The start-up cell gained the ports vg and nbias for this.
 
 Operating points converge only by ngspice's transient fallback
--------------------------------------------------------------
+--------------------------------------------------------------
 
 On the whole circuit, Newton iteration and gmin stepping fail, source stepping fails at slow_cold, and ngspice falls back to a transient operating point. That fallback takes every source at its t = 0 value. A supply defined as dc 1.08 pwl(0 0 10u 1.08) therefore gave a 0 V operating point, the trim search read a 0 V supply as the corner supply, and some codes of the sweep landed on the zero-current state. Each fallback also cost seconds, so a trimmed run took minutes.
 
@@ -31,7 +31,7 @@ The benches now work around it as follows.
 A whole sign-off run now takes about 3 minutes on 8 cores. signoff still notes a transient fallback in most benches. Finding the element that defeats gmin stepping is still open.
 
 Trim range short of +-25% at the first cut
------------------------------------------
+------------------------------------------
 
 With 1.85 um ladder strips (545 Ohm) and 18.5 um fixed strips the 32-code sweep at tt covered 15.4 to 25.4 uA, which is -23% to +27% of 20 uA. The ladder strips' heads have a negative temperature coefficient and take 13% of a short strip, so the step came out smaller than the plan's estimate for the same drawn length.
 
@@ -109,7 +109,7 @@ Two more causes of failed runs were found by reading the waveforms. Without any 
 signoff still notes that some operating points converged only by ngspice's transient fallback, in every bench of the signoff run. The operating point at the chosen code after the search fails Newton iteration and source stepping in part of the runs, with the whole loop and the start-up cell at the corner supply. Nodesets for the outputs and the timers did not remove it, and the cause inside the loop is still open. The run signoff sim signoff/cobble_bias.toml match --samples 200 --seed 7 gave a value in all 200 samples (the first cut lost 4 of them), 166 of them with at least one operating point from the fallback. Its output-to-output sigma is 0.62%, which meets the 1% row and misses the 0.5% stretch bar that the 30 samples of CI meet (0.45%).
 
 Wake-up missed at ss with wcs passives, 1.08 V, 110 C
-----------------------------------------------------
+-----------------------------------------------------
 
 The first run of make crossings gave a wake-up of 2.18 us at ss_wcs_hot_low, after every power-down time alike. The waveforms showed the cause. While the tail is boosted the op-amp's systematic offset moves, and the outputs sat 1.5% below their final value until the boost pulse ended 1.75 us after the enable edge, where the loop stepped to its final value and took another 0.4 us to settle. The boost timer's capacitor C6 went from 14 um to 10 um square, which about halves the pulse, and the wake-up at that crossing is now 1.48 us (0.74 to 1.48 us over the six crossings, 0.83 to 1.48 us with the signoff corners added).
 
@@ -123,7 +123,7 @@ The first trial removed M19 and kept the pre-charge of vcas and nbias. The loop'
 The op-amp now has a weak PMOS (MOPU, 0.3 um by 2 um) that holds o1 at vdd while the enable is low, so M6 is off and the compensation capacitor has the same charge after any power-down time. The wake bench now prints peak_pct, the largest output after any edge in percent above its final value, and the project row wake_overshoot holds it to 20%. At the five corners the peak is 1.5 to 4.6% and the wake-up 0.84 to 1.14 us, the 1 ms case no slower than the others (signoff sim ... wake, extracted core with MOPU drawn, other cells on their schematics).
 
 Model fit missed the supply dependence at ss with bcs passives
--------------------------------------------------------------
+--------------------------------------------------------------
 
 The first fit of the Verilog-A model took one supply slope from code 16 at 27 C. At ss_bcs_cold the model then differed from the transistors by 1.76% (code 31, 1.08 V, 110 C), close to the 2% row, while tt gave 0.56%. The supply dependence of the outputs is neither linear nor the same at every code and temperature there (code 16 at 27 C reads 25.37, 25.30 and 25.33 uA at 1.08, 1.2 and 1.32 V). The supply factor now has terms in the output current, the temperature and the square of the supply, fitted to codes 0, 16 and 31 at 0, 55 and 110 C, and the worst difference at ss_bcs_cold fell to 0.92%.
 
@@ -137,7 +137,7 @@ The supply bench sweeps 1.08 to 1.32 V from a fresh operating point at 1.08 V. I
 Crossings outside CI
 --------------------
 
-make crossings runs the function, trimmed, supply, margins, wake, powerdown, active, loop and startup benches at sf_hot_low (sf, 1.08 V, 110 C), sf_cold_high (sf, 1.32 V, 0 C), fs_hot_low, fs_cold_high, ss_wcs_hot_low (ss, wcs passives, 1.08 V, 110 C) and ff_bcs_cold_high (ff, bcs passives, 1.32 V, 0 C), with the typical passives where none are named. The run below is the one after the boost pulse was shortened, on the extracted core with the other cells on their schematics. The margins bench joined the target after that run and was run at the six crossings on its own, with the outputs at 0.55 V. Every run gave a value and every row was met.
+make crossings runs the function, trimmed, supply, margins, wake, powerdown, active, loop and startup benches at sf_hot_low (sf, 1.08 V, 110 C), sf_cold_high (sf, 1.32 V, 0 C), fs_hot_low, fs_cold_high, ss_wcs_hot_low (ss, wcs passives, 1.08 V, 110 C) and ff_bcs_cold_high (ff, bcs passives, 1.32 V, 0 C), with the typical passives where none are named. The run below is the one after the boost pulse was shortened, on the extracted core with the other cells on their schematics. The margins bench joined the target after that run and was run at the six crossings on its own, with the outputs at 0.55 V. After the wake-up mend (MOPU drawn, no vg pre-charge) the wake, startup, powerdown and active benches were run again at the six crossings (make crossings CROSSING_BENCHES="wake startup powerdown active"), and their lines below come from that run. The other benches were not run again, since the mend changes no operating point. Every run gave a value and every row was met.
 
 .. list-table::
    :header-rows: 1
@@ -164,8 +164,11 @@ make crossings runs the function, trimmed, supply, margins, wake, powerdown, act
      - 16.5 mV (replica cascode -25 to -37 mV)
      - ss_wcs_hot_low, 1.08 V
    * - wakeup
-     - 1.48 us
+     - 1.43 us
      - ss_wcs_hot_low
+   * - wake_overshoot
+     - 8.42%
+     - ff_bcs_cold_high
    * - pd_supply (supply and pins)
      - 57.9 nA
      - fs_hot_low
@@ -179,7 +182,7 @@ make crossings runs the function, trimmed, supply, margins, wake, powerdown, act
      - 76.6 deg
      - fs_hot_low
    * - startup
-     - 1.28 us
+     - 1.24 us
      - ss_wcs_hot_low, 1 us ramp
 
 Port lists changed from the architecture

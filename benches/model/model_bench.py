@@ -1,21 +1,8 @@
-"""Model bench: block runs, the fit, and the model against the whole transistor circuit.
+"""Model bench: fits model/cobble_bias.va at one corner and compares it with the whole circuit.
 
-Run by signoff as a command bench, once a corner, from the project's root. It writes three
-ngspice decks into $SIGNOFF_DIR, each on $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
-
-  blocks.sp     the IP with a meter in its resistor branch: the loop current, vr and vg at
-                the 32 codes at 27 C and 1.2 V, at four codes at 0, 55 and 110 C, at code 16
-                at 1.08 and 1.32 V; one output swept from 0 to 0.8 V; an enable low and high
-  circuit.sp    the whole circuit: the code search at 27 C and 1.2 V with the outputs at
-                0.675 V, then 0 to 110 C in 10 C steps at both supplies, at the chosen code
-                and at codes 0 and 31, outputs at 0.675 V
-  model.sp      the compiled model (build/model/cobble_bias.osdi) with the fitted parameters,
-                at the same points
-
-It prints the fitted parameters, model.err_pct (the largest difference between the model and
-the transistors over every point and output) and code_direction (1 where both give more
-current at code 31 than at code 0 at every point). Data files for the datasheet's plots are
-left in $SIGNOFF_DIR: blocks_codes.csv, circuit.csv, model.csv and params.json.
+signoff runs it once a corner as a command bench. Its decks (blocks.sp, circuit.sp, model.sp)
+and the data for the datasheet's plots (blocks_codes.csv, circuit.csv, model.csv, params.json)
+stay in $SIGNOFF_DIR.
 """
 
 import json
@@ -277,13 +264,12 @@ def fit(folder, points):
     fall = model_fit.edge_time(time, enable, 0.6, 0.5e-6, rising=False)
     rise = model_fit.edge_time(time, enable, 0.6, fall + 0.1e-6, rising=True)
     final = current[-1]
-    before = time < fall
+    if not np.any(time < fall):
+        raise MeasureError("wake.txt: no samples before the falling edge")
     tau_off = model_fit.time_constant(time[time < rise], current[time < rise], fall, 0.0)
     tau_on = model_fit.time_constant(time, current, rise, final)
     iq_off = float(np.interp(rise - 50e-9, time, -wake[:, 6]))
     iq_on = float(np.mean(isup[nominal & (temp == 27.0)]))
-    if not np.any(before):
-        raise MeasureError("wake.txt: no samples before the falling edge")
 
     p.update(sup)
     p.update(gain=gain, vref=VREF, tnom=model_fit.TNOM,

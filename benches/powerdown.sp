@@ -44,11 +44,9 @@ set total_trimmed = "$&total"
 set iout_worst = "$&ioutna"
 
 * every trim pin high, where the pins would carry the most gate current
-alter vt0 dc=$vcorner
-alter vt1 dc=$vcorner
-alter vt2 dc=$vcorner
-alter vt3 dc=$vcorner
-alter vt4 dc=$vcorner
+set trim_level = $vcorner
+let code = 31
+.include common/code_levels.inc
 tran 10n 30u
 meas tran isup31 avg i(vsup) from=25u to=30u
 let pins = i(vt0) + i(vt1) + i(vt2) + i(vt3) + i(vt4) + i(ven)

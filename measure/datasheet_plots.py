@@ -38,6 +38,12 @@ WINDOW_BEFORE = 0.1e-6
 WINDOW_AFTER = 3e-6
 BAND = 0.01
 
+# the full-range step down and back up, where the supply step bench's post line places it
+FULLSTEP_FROM = 45e-6
+FULLSTEP_TO = 58e-6
+FULLSTEP_LOW = 1.08
+FULLSTEP_HIGH = 1.32
+
 SIZE = (6.4, 4.0)
 DPI = 100
 
@@ -226,6 +232,31 @@ def wake_data(runs, corner):
     }
 
 
+def fullstep_data(runs, corner):
+    folder = corner_folder(runs, "supply_step", corner)
+    table = read_table(folder / "supply_step.txt")
+    time = table.real("time")
+    supply = table.real("v(vdd)")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{table.path}: column 'time' goes backwards")
+    if time[0] > FULLSTEP_FROM or time[-1] < FULLSTEP_TO:
+        raise MeasureError(f"{table.path}: covers {time[0] * 1e6:g} to {time[-1] * 1e6:g} us, "
+                           f"not {FULLSTEP_FROM * 1e6:g} to {FULLSTEP_TO * 1e6:g} us")
+
+    window = (time >= FULLSTEP_FROM) & (time <= FULLSTEP_TO)
+    if np.count_nonzero(window) < 3:
+        raise MeasureError(f"{table.path}: fewer than three samples from {FULLSTEP_FROM * 1e6:g} to {FULLSTEP_TO * 1e6:g} us")
+    lowest, highest = np.min(supply[window]), np.max(supply[window])
+    if lowest > FULLSTEP_LOW + 0.01 or highest < FULLSTEP_HIGH - 0.01:
+        raise MeasureError(f"{table.path}: supply spans {lowest:g} to {highest:g} V from {FULLSTEP_FROM * 1e6:g} "
+                           f"to {FULLSTEP_TO * 1e6:g} us, expected a step from {FULLSTEP_HIGH:g} to {FULLSTEP_LOW:g} V")
+    return {
+        "time": time[window] * 1e6,
+        "supply": supply[window],
+        "currents": [table.real(name)[window] * 1e6 for name in PROBES],
+    }
+
+
 # figures
 
 def palette(corners):
@@ -373,6 +404,29 @@ def wake_plot(data, label):
     return finish(figure, f"Wake-up after 1 us of power-down, {worst} overshoots most", label)
 
 
+def fullstep_plot(data, label):
+    figure, (top, bottom) = new_figure(2, sharex=True, gridspec_kw={"height_ratios": [1, 2.5]})
+    figure.subplots_adjust(left=0.11, right=0.72, top=0.9, bottom=0.15, hspace=0.08)
+    colours = palette(data)
+    styles = ["-", "--", "-.", ":"]
+    for corner, step in data.items():
+        top.plot(step["time"], step["supply"], color=colours[corner], linewidth=1.0)
+        for output, current in enumerate(step["currents"]):
+            bottom.plot(step["time"], current, color=colours[corner], linewidth=0.9,
+                        linestyle=styles[output % len(styles)])
+
+    top.set_ylabel("supply (V)", fontsize=8)
+    bottom.set_ylabel("output current (uA)", fontsize=8)
+    bottom.set_xlabel("time (us)", fontsize=8)
+    style_axes(top, bottom)
+
+    handles = [Line2D([], [], color=colours[corner], label=corner) for corner in data]
+    handles += [Line2D([], [], color="0.2", linestyle=styles[output], label=f"iout{output}")
+                for output in range(len(PROBES))]
+    side_legend(top, handles)
+    return finish(figure, f"Supply step {FULLSTEP_HIGH:g} to {FULLSTEP_LOW:g} V and back, 100 ns edges", label)
+
+
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m measure.datasheet_plots", description=__doc__.splitlines()[0])
     parser.add_argument("--runs", default="build/signoff/cobble_bias/spec",
@@ -396,6 +450,7 @@ def main():
     trim = {corner: trim_data(runs, corner) for corner in options.corners}
     supply = {corner: supply_data(runs, corner) for corner in options.corners}
     wake = {corner: wake_data(runs, corner) for corner in options.corners}
+    fullstep = {corner: fullstep_data(runs, corner) for corner in options.corners}
     codes = {corner: code for corner, (code, _) in temperature.items()}
 
     plots = {
@@ -403,6 +458,7 @@ def main():
         "plot_trim.png": trim_plot(trim, codes, options.label),
         "plot_supply.png": supply_plot(supply, options.label),
         "plot_wake.png": wake_plot(wake, options.label),
+        "plot_fullstep.png": fullstep_plot(fullstep, options.label),
     }
     for name, content in plots.items():
         path = out / name

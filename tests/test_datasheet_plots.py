@@ -11,7 +11,7 @@ from measure import datasheet_plots as plots
 from measure.table import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
-PNGS = ["plot_temperature.png", "plot_trim.png", "plot_supply.png", "plot_wake.png"]
+PNGS = ["plot_temperature.png", "plot_trim.png", "plot_supply.png", "plot_wake.png", "plot_fullstep.png"]
 WEIGHTS = [0.5, 1.0, 1.5, 1.0]
 TEMPS = np.arange(0, 120, 10)
 SUPPLIES = [1.08, 1.32]
@@ -67,6 +67,19 @@ def wake_shape(time, start, stop, peak):
     return np.where(time < stop, rise, 0.0)
 
 
+def step_supply(time):
+    # 1.32 V to 1.08 V at 46 us and back at 52 us, 100 ns edges
+    return np.interp(time, [0, 40e-6, 46e-6, 46.1e-6, 52e-6, 52.1e-6, 60e-6],
+                     [1.2, 1.32, 1.32, 1.08, 1.08, 1.32, 1.32])
+
+
+def step_current(time, final):
+    # 10% down after the first edge and 10% up after the second, each decaying with 0.2 us
+    down = np.where(time >= 46e-6, -0.1 * np.exp(-np.clip(time - 46e-6, 0, None) / 0.2e-6), 0)
+    up = np.where(time >= 52e-6, 0.1 * np.exp(-np.clip(time - 52e-6, 0, None) / 0.2e-6), 0)
+    return final * (1 + down + up)
+
+
 def make_corner(runs, corner, chosen=17, peaks=(0.02, 0.08, 0.03, 0.01), temps_run=(0, 110)):
     model = runs / "model" / corner
     model.mkdir(parents=True)
@@ -94,6 +107,13 @@ def make_corner(runs, corner, chosen=17, peaks=(0.02, 0.08, 0.03, 0.01), temps_r
         columns[name] = np.where(time < 5.02e-6, final, columns[name])
     write_table(wake / "wake.txt", columns)
     write_table(wake / "final.txt", dict(zip(plots.PROBES, FINALS)))
+
+    step = runs / "supply_step" / corner
+    step.mkdir(parents=True)
+    time = np.arange(0, 60e-6, 10e-9)
+    columns = {"time": time, "v(vdd)": step_supply(time)}
+    columns.update({name: step_current(time, final) for name, final in zip(plots.PROBES, FINALS)})
+    write_table(step / "supply_step.txt", columns)
 
 
 @pytest.fixture
@@ -160,6 +180,16 @@ def test_wake_overshoot_normalised_to_each_final(runs):
         assert percent == pytest.approx(expected, abs=1e-3)
 
 
+def test_fullstep_window_in_us_and_ua(runs):
+    step = plots.fullstep_data(runs, "tt")
+    assert step["time"][0] == pytest.approx(45.0) and step["time"][-1] == pytest.approx(58.0, abs=0.01)
+    assert step["supply"] == pytest.approx(step_supply(step["time"] * 1e-6), abs=1e-9)
+    for current, final in zip(step["currents"], FINALS):
+        assert current == pytest.approx(step_current(step["time"] * 1e-6, final) * 1e6, rel=1e-8)
+        assert np.min(current) == pytest.approx(0.9 * final * 1e6, rel=1e-6)
+        assert np.max(current) == pytest.approx(1.1 * final * 1e6, rel=1e-6)
+
+
 @pytest.mark.parametrize("order", [("tt", "fast_hot"), ("fast_hot", "tt")])
 def test_plots_written_and_worst_overshoot_in_either_order(runs, tmp_path, order):
     result = draw(runs, tmp_path / "doc", *order)
@@ -180,6 +210,12 @@ def remove(path):
 def replace_text(old, new):
     def change(path):
         path.write_text(path.read_text().replace(old, new, 1))
+    return change
+
+
+def replace_every(old, new):
+    def change(path):
+        path.write_text(path.read_text().replace(old, new))
     return change
 
 
@@ -219,6 +255,10 @@ def cut_last_line_end(path):
     ("wake/tt/wake.txt", cut_last_line_end, "truncated"),
     ("wake/tt/wake.txt", keep_lines(1200), "no rising edge"),
     ("wake/tt/final.txt", replace_text("\n", "\n2e-05 2e-05 2e-05 2e-05\n"), "expected one row"),
+    ("supply_step/tt/supply_step.txt", replace_text("i(vam3)", "i(vam8)"), "no column 'i(vam3)'"),
+    ("supply_step/tt/supply_step.txt", keep_lines(5000), "not 45 to 58 us"),
+    ("supply_step/tt/supply_step.txt", replace_every("1.080000000e+00", "1.200000000e+00"), "expected a step"),
+    ("supply_step/tt/supply_step.txt", cut_last_line_end, "truncated"),
 ])
 def test_bad_input_fails_naming_the_file_and_leaves_no_plot(runs, tmp_path, target, change, message):
     path = runs / target
@@ -235,7 +275,7 @@ def test_bad_input_fails_naming_the_file_and_leaves_no_plot(runs, tmp_path, targ
     assert (out / "plot_trim.png").read_bytes() == b"previous"
 
 
-@pytest.mark.parametrize("bench", ["model", "wake"])
+@pytest.mark.parametrize("bench", ["model", "wake", "supply_step"])
 def test_missing_corner_folder_fails(runs, tmp_path, bench):
     for item in (runs / bench / "fast_hot").iterdir():
         item.unlink()

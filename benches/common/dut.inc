@@ -1,9 +1,9 @@
-* trim code on plain sources, set by the code search in trim.inc
-vt0 tdrv0 0 dc 0
-vt1 tdrv1 0 dc 0
-vt2 tdrv2 0 dc 0
-vt3 tdrv3 0 dc 0
-vt4 tdrv4 0 dc 0
+* trim code, set by the code search in trim.inc
+vt0 tdrv0 0 dc 0 pwl(0 0 1 0)
+vt1 tdrv1 0 dc 0 pwl(0 0 1 0)
+vt2 tdrv2 0 dc 0 pwl(0 0 1 0)
+vt3 tdrv3 0 dc 0 pwl(0 0 1 0)
+vt4 tdrv4 0 dc 0 pwl(0 0 1 0)
 
 * trim pins and enable through 1 kOhm, as from a logic driver
 rt0 tdrv0 trim0 1k

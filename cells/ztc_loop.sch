@@ -11,19 +11,19 @@ T {nbias: 2 uA diode, the op-amp tail mirrors it} 0 -225 0 0 0.25 0.25 {}
 C {iopin.sym} -200 -120 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -100 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 -80 0 0 {name=p3 lab=pg}
-C {iopin.sym} -200 -60 0 0 {name=p4 lab=vg}
+C {iopin.sym} -200 -60 0 0 {name=p4 lab=vrep}
 C {iopin.sym} -200 -40 0 0 {name=p5 lab=vr}
 C {iopin.sym} -200 -20 0 0 {name=p6 lab=vrb}
 C {iopin.sym} -200 0 0 0 {name=p7 lab=vcas}
 C {iopin.sym} -200 20 0 0 {name=p8 lab=nbias}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPR l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l1 lab=vg}
+C {lab_pin.sym} 20 30 0 1 {name=l1 lab=vrep}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pg}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
 T {replica source} -40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 0 0 0 {name=MPS l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 170 30 0 1 {name=l5 lab=vr}
+C {lab_pin.sym} 170 30 0 1 {name=l5 lab=vhead}
 C {lab_pin.sym} 130 0 0 0 {name=l6 lab=pg}
 C {lab_pin.sym} 170 -30 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 170 0 0 1 {name=l8 lab=vdd}
@@ -83,3 +83,7 @@ C {lab_pin.sym} 580 150 0 0 {name=l42 lab=nbias}
 C {lab_pin.sym} 620 180 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 620 150 0 1 {name=l44 lab=vss}
 T {same L as the tail it feeds} 640 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 60 150 0 0 {name=RHEAD w=1e-6 l=41.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 60 120 0 1 {name=l45 lab=vhead}
+C {lab_pin.sym} 60 180 0 1 {name=l46 lab=vr}
+T {10.8 kOhm at tt: the resistor source's drain sits about as far above vr as the replica's drain sits above vg} 90 150 0 0 0.2 0.2 {}

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {out rises with inp: inp is on the o1 side of the pair} 0 -300 0 0 0.25 0.25 {}
-T {the second-stage sink M7 is biased from en, not from the loop, so its current does not rise as out falls} 0 -275 0 0 0.25 0.25 {}
+T {out rises with inp: o1 rises with inp, so M6 and the NMOS mirror carry less and the diode MPD lets out rise} 0 -300 0 0 0.25 0.25 {}
+T {out is the gate of the diode MPD, so the sources' V_SG is set by a current and out follows vdd by itself} 0 -275 0 0 0.25 0.25 {}
 T {boost high adds M5B to the tail (0.5 uA to 1.5 uA)} 0 -250 0 0 0.25 0.25 {}
 C {iopin.sym} -200 -120 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -100 0 0 {name=p2 lab=vss}
@@ -15,6 +15,7 @@ C {opin.sym} -200 -40 0 0 {name=p5 lab=out}
 C {ipin.sym} -200 -20 0 0 {name=p6 lab=nbias}
 C {ipin.sym} -200 0 0 0 {name=p7 lab=boost}
 C {ipin.sym} -200 20 0 0 {name=p8 lab=en}
+C {ipin.sym} -200 40 0 0 {name=p9 lab=vcas}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=M1 l=2u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=l1 lab=d1}
 C {lab_pin.sym} -20 150 0 0 {name=l2 lab=inn}
@@ -43,7 +44,7 @@ C {lab_pin.sym} 60 300 0 0 {name=l18 lab=nbias}
 C {lab_pin.sym} 100 330 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 100 300 0 1 {name=l20 lab=vss}
 T {0.5 uA, a quarter of the 2 uA nbias diode} 20 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 300 0 0 {name=M5B l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 300 0 0 {name=M5B l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 270 0 1 {name=l21 lab=tail}
 C {lab_pin.sym} 230 300 0 0 {name=l22 lab=nbb}
 C {lab_pin.sym} 270 330 0 1 {name=l23 lab=vss}
@@ -70,29 +71,6 @@ C {lab_pin.sym} 720 270 0 1 {name=l37 lab=boostb}
 C {lab_pin.sym} 680 300 0 0 {name=l38 lab=boost}
 C {lab_pin.sym} 720 330 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 720 300 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M6 l=2u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 30 0 1 {name=l41 lab=out}
-C {lab_pin.sym} 380 0 0 0 {name=l42 lab=o1}
-C {lab_pin.sym} 420 -30 0 1 {name=l43 lab=vdd}
-C {lab_pin.sym} 420 0 0 1 {name=l44 lab=vdd}
-T {24 times M4: about 6 uA at the balanced o1} 360 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 150 0 0 {name=M7 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 120 0 1 {name=l45 lab=out}
-C {lab_pin.sym} 380 150 0 0 {name=l46 lab=nload}
-C {lab_pin.sym} 420 180 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 420 150 0 1 {name=l48 lab=vss}
-T {4 times MNL} 440 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPL l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 30 0 1 {name=l49 lab=nload}
-C {lab_pin.sym} 580 0 0 0 {name=l50 lab=enb}
-C {lab_pin.sym} 620 -30 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 620 0 0 1 {name=l52 lab=vdd}
-T {long L sets about 1.5 uA from the supply, off in power-down} 560 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=MNL l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 120 0 1 {name=l53 lab=nload}
-C {lab_pin.sym} 580 150 0 0 {name=l54 lab=nload}
-C {lab_pin.sym} 620 180 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 620 150 0 1 {name=l56 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 850 200 0 0 {name=MIEP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 870 230 0 1 {name=l57 lab=enb}
 C {lab_pin.sym} 830 200 0 0 {name=l58 lab=en}
@@ -103,18 +81,52 @@ C {lab_pin.sym} 870 270 0 1 {name=l61 lab=enb}
 C {lab_pin.sym} 830 300 0 0 {name=l62 lab=en}
 C {lab_pin.sym} 870 330 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 870 300 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/rppd.sym} 300 -150 0 0 {name=RZ w=1e-6 l=68e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 -150 0 0 {name=RZ w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -180 0 1 {name=l65 lab=o1}
 C {lab_pin.sym} 300 -120 0 1 {name=l66 lab=nz}
-T {above 1/gm of M6, puts the zero in the left half-plane near the pg pole} 330 -150 0 0 0.2 0.2 {}
+T {short: a longer strip lets o1 lag a fast supply edge} 330 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 450 -150 0 0 {name=CC model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 450 -180 0 1 {name=l67 lab=nz}
-C {lab_pin.sym} 450 -120 0 1 {name=l68 lab=out}
-T {3 pF for a loop near 1 MHz with a plant gain near 3} 480 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MOPU l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 30 0 1 {name=l90 lab=o1}
-C {lab_pin.sym} 1080 0 0 0 {name=l91 lab=en}
-C {lab_pin.sym} 1120 -30 0 1 {name=l92 lab=vdd}
-C {lab_pin.sym} 1120 0 0 1 {name=l93 lab=vdd}
-T {holds o1 and so M6 off in power-down: a floating o1 leaked down over 1 ms and
-slowed the next wake-up to 3 us; long L, weak, leaks little while on} 1000 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 450 -120 0 1 {name=l68 lab=vdd}
+T {3 pF to vdd: the dominant pole, and o1 keeps the V_SG of M6 through a supply step} 480 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MS6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -70 0 1 {name=l200 lab=s6}
+C {lab_pin.sym} 380 -100 0 0 {name=l201 lab=enb}
+C {lab_pin.sym} 420 -130 0 1 {name=l202 lab=vdd}
+C {lab_pin.sym} 420 -100 0 1 {name=l203 lab=vdd}
+T {switch, opens the second stage in power-down} 360 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M6 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 30 0 1 {name=l204 lab=nd}
+C {lab_pin.sym} 380 0 0 0 {name=l205 lab=o1}
+C {lab_pin.sym} 420 -30 0 1 {name=l206 lab=s6b}
+C {lab_pin.sym} 420 0 0 1 {name=l207 lab=vdd}
+T {10 times M4 in W/L: 2.5 uA at the balanced o1, so o1 sits at d1 at every supply} 440 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 150 0 0 {name=MND l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 120 0 1 {name=l208 lab=nd}
+C {lab_pin.sym} 380 150 0 0 {name=l209 lab=nd}
+C {lab_pin.sym} 420 180 0 1 {name=l210 lab=vss}
+C {lab_pin.sym} 420 150 0 1 {name=l211 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=MNT l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 120 0 1 {name=l212 lab=nt}
+C {lab_pin.sym} 580 150 0 0 {name=l213 lab=nd}
+C {lab_pin.sym} 620 180 0 1 {name=l214 lab=vss}
+C {lab_pin.sym} 620 150 0 1 {name=l215 lab=vss}
+T {four times MND: 10 uA into MPD, strong inversion keeps the overdrive large} 560 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 50 0 0 {name=MNTC l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 20 0 1 {name=l216 lab=out}
+C {lab_pin.sym} 580 50 0 0 {name=l217 lab=vcas}
+C {lab_pin.sym} 620 80 0 1 {name=l218 lab=nt}
+C {lab_pin.sym} 620 50 0 1 {name=l219 lab=vss}
+T {cascode on vcas: MNT no longer sees out move with vdd; small for little capacitance at out} 640 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=MPD l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -70 0 1 {name=l220 lab=out}
+C {lab_pin.sym} 580 -100 0 0 {name=l221 lab=out}
+C {lab_pin.sym} 620 -130 0 1 {name=l222 lab=vdd}
+C {lab_pin.sym} 620 -100 0 1 {name=l223 lab=vdd}
+T {diode matched to the sources MPR and MPS} 640 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MLIM l=4u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -70 0 1 {name=l300 lab=s6b}
+C {lab_pin.sym} 780 -100 0 0 {name=l301 lab=out}
+C {lab_pin.sym} 820 -130 0 1 {name=l302 lab=s6}
+C {lab_pin.sym} 820 -100 0 1 {name=l303 lab=vdd}
+T {current limit in series with M6, gate on out: it passes at most 1.3 times the current that MPD asks of M6, so after a brown-out the output current climbs by that factor per loop delay and o1's wind-up cannot overshoot it} 860 -100 0 0 0.2 0.2 {}

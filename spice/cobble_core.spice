@@ -4,12 +4,12 @@
 .subckt cobble_core vdd vss vg vr vrb pg amp_out vcas nbias boost ena iout0 iout1 iout2 iout3
 
 * sources, fixed resistor, cascode and op-amp bias
-xloop vdd vss pg vg vr vrb vcas nbias ztc_loop
+xloop vdd vss pg vrep vr vrb vcas nbias ztc_loop
 
-* error amplifier: vr on the non-inverting input, so amp_out rises when vr > vg
-xamp vdd vss vr vg amp_out nbias boost ena ztc_opamp
+* error amplifier: amp_out rises when vr > vg, so the sources carry less
+xamp vdd vss vg vr amp_out nbias boost ena vcas ztc_opamp
 
 * replica and four cascoded outputs in one common-centroid row, legs cut by the buffered enable
-xmirror vss vg vcas ena iout0 iout1 iout2 iout3 ztc_mirror
+xmirror vss vg vrep vcas ena iout0 iout1 iout2 iout3 ztc_mirror
 
 .ends

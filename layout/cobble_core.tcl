@@ -1,26 +1,30 @@
 # device sizes in um, w over all fingers
-set unit_w 4.5;     set unit_l 5        ;# mirror units XM0A..XM0B, XMR and the end dummies
+set unit_w 4.7;     set unit_l 5        ;# mirror units XM0A..XM0B, XMR and the end dummies
 set casc_w 36;      set casc_l 0.5;     set casc_nf 4
 set switch_w 40;    set switch_l 0.45;  set switch_nf 4
-set pair_w 20;      set pair_l 2        ;# XM1, XM2, two fingers each
-set source_w 10;    set source_l 4      ;# XMPR, XMPS, two fingers each
+set pair_w 20;      set pair_l 2        ;# XM1, XM2, two halves each
+set source_w 10;    set source_l 4      ;# XMPR, XMPS and their diode XMPD, two halves each
 set mpc_w 2;        set mpc_l 4
 set mpb_w 2;        set mpb_l 4
 set load_w 1;       set load_l 2        ;# XM3, XM4
-set m6_w 24;        set m6_l 2;         set m6_nf 4
-set mpl_w 1;        set mpl_l 20
-set mopu_w 0.3;     set mopu_l 2        ;# XMOPU, o1 pull-up in power-down
+set m6_w 10;        set m6_l 2;         set m6_nf 2
+set mlim_w 3.2;     set mlim_l 4
+set ms6_w 4;        set ms6_l 0.13
 set inv_p_w 0.6;    set inv_n_w 0.3;    set inv_l 0.13   ;# XMIEP/XMIEN, XMIBP/XMIBN
 set m5_w 0.5;       set m5_l 4
-set m5b_w 1;        set m5b_l 4
-set m7_w 4;         set m7_l 4
-set mnl_w 1;        set mnl_l 4
+set m5b_w 0.5;      set m5b_l 4
+set mnd_w 1;        set mnd_l 2
+set mnt_w 4;        set mnt_l 2
+set mntc_w 2;       set mntc_l 0.5
 set msb_w 0.5;      set msb_l 0.13      ;# XMSB1, XMSB2
 set mnc1_w 7.2;     set mnc1_l 0.5
 set mnc2_w 2.2;     set mnc2_l 5
 set mnb_w 2;        set mnb_l 4
 set rf_w 1;         set rf_l 16.65      ;# XRF1..XRF8
-set rz_w 1;         set rz_l 68         ;# XRZ, drawn as two strips in series
+set rhead_w 1;      set rhead_l 41.6    ;# XRHEAD, two strips in series
+set rz_w 1;         set rz_l 20         ;# XRZ, two strips in series
+set rupper_w 0.5;   set rupper_l 128    ;# XRUPPER, four strips in series
+set rlower_w 0.5;   set rlower_l 86     ;# XRLOWER, two strips in series
 set cc_w 45;        set cc_l 45
 
 # relative to the project root, where make runs this script
@@ -238,6 +242,17 @@ proc pins_down {name kind channel net} {
     }
 }
 
+# drain or source strips up, for strips of 1 um and more
+proc pins_up {name kind channel net} {
+    set low [strip_low $name]
+    set high [strip_high $name]
+    set bottom [expr {max($low, $high - 1.2)}]
+    foreach x [terminal $name $kind] {
+        strip_m2 $x $bottom $high $bottom $high
+        riser $x [expr {$high - 0.15}] $channel $net
+    }
+}
+
 # bottom-aligned row, returns its right edge
 proc row {x y gap devices} {
     foreach device $devices {
@@ -259,16 +274,16 @@ proc row_top {names} {
 # Spines take the left margin. Right of them, bottom to top, are the mirror in its guard
 # ring, channel c0, the capacitor and resistors, c1, the PMOS row, c2, the NMOS row and c3.
 
-set spine_nets {vss vdd vg vcas ena vr o1 d1 out nload enb boostb nbias boost nbb vx}
+set spine_nets {vss vdd vg vr vrep vcas ena enb nbias nbb boost boostb}
 set spine_pitch 0.5
 set core_x0 [expr {[llength $spine_nets] * $spine_pitch + 1.5}]
 
 # mirror
-# Units A B C D R D C B A between two dummies, leg switches and cascodes above them in the
-# same columns. Metal2 straps in the gaps between the rows join each column.
+# Units A B C D R D C B A between two dummies, each leg's switch below its unit and its
+# cascode above, in the same column. Metal2 straps in the gaps between the rows join each column.
 
 set order {dummy 0a 1a 2a 3a r 3b 2b 1b 0b dummy}
-set outputs {0a iout0 1a iout1 2a iout2 3a iout3 r vg 3b iout3 2b iout2 1b iout1 0b iout0}
+set outputs {0a iout0 1a iout1 2a iout2 3a iout3 r vrep 3b iout3 2b iout2 1b iout1 0b iout0}
 
 set switch_width [lindex [extent sg13_hv_nmos [mos_params $switch_w $switch_l $switch_nf]] 0]
 set casc_width [lindex [extent sg13_lv_nmos [mos_params $casc_w $casc_l $casc_nf]] 0]
@@ -279,22 +294,25 @@ set ring_width 0.8
 set mirror_x0 [expr {$ring_x0 + $ring_width + 0.8}]
 set ring_y0 0.0
 set rail_y 1.7
-set unit_y 2.6
+set switch_y 2.6
 
 set ncolumns [llength $order]
 for {set column 0} {$column < $ncolumns} {incr column} {
     set center($column) [expr {$mirror_x0 + $pitch * ($column + 0.5)}]
-    mos unit$column sg13_lv_nmos $unit_w $unit_l 1 $center($column) $unit_y
 }
 set legs [lrange [lsort -integer [array names center]] 1 end-1]
+set dummies [list 0 [expr {$ncolumns - 1}]]
 set first [lindex $legs 0]
 set last [lindex $legs end]
 
-set strap1 [expr {[edge unit0 top] + 0.6}]
 foreach column $legs {
-    mos switch$column sg13_hv_nmos $switch_w $switch_l $switch_nf $center($column) [expr {$strap1 + 0.6}]
+    mos switch$column sg13_hv_nmos $switch_w $switch_l $switch_nf $center($column) $switch_y
 }
-set strap2 [expr {[edge switch$first top] + 0.6}]
+set strap1 [expr {[edge switch$first top] + 0.6}]
+for {set column 0} {$column < $ncolumns} {incr column} {
+    mos unit$column sg13_lv_nmos $unit_w $unit_l 1 $center($column) [expr {$strap1 + 0.6}]
+}
+set strap2 [expr {[edge unit0 top] + 0.6}]
 foreach column $legs {
     mos casc$column sg13_lv_nmos $casc_w $casc_l $casc_nf $center($column) [expr {$strap2 + 0.6}]
 }
@@ -306,48 +324,51 @@ set ring_y1 [expr {$strap3 + 0.6 + $ring_width}]
 proc gate_line {first last y} {
     hwire m1 [expr {$y + 0.07}] $first $last
 }
+set switch_gate_y [lindex [pin switch$first G] 1]
+gate_line [lindex [terminal switch$first D] 0] [lindex [terminal switch$last D] end] $switch_gate_y
 set unit_gate_y [lindex [pin unit$first G] 1]
 set half_gate [expr {$unit_l / 2.0 - 0.02}]
 gate_line [expr {$center($first) - $half_gate}] [expr {$center($last) + $half_gate}] $unit_gate_y
-set switch_gate_y [lindex [pin switch$first G] 1]
-gate_line [lindex [terminal switch$first D] 0] [lindex [terminal switch$last D] end] $switch_gate_y
 set casc_gate_y [lindex [pin casc$first G] 1]
 gate_line [lindex [terminal casc$first D] 0] [lindex [terminal casc$last D] end] $casc_gate_y
 
-# source rail, dummies tied to it
+# source rail under the switches, dummies tied to it
 hwire m1 $rail_y [expr {$ring_x0 + $ring_width + 0.3}] [expr {$ring_x1 - $ring_width - 0.3}] 0.4
-for {set column 0} {$column < $ncolumns} {incr column} {
+foreach column $legs {
+    set name switch$column
+    foreach x [terminal $name S] {
+        rect m1 [expr {$x - 0.13}] [expr {$rail_y - 0.2}] [expr {$x + 0.13}] [expr {[strip_low $name] + 0.2}]
+    }
+}
+foreach column $dummies {
     set name unit$column
-    set kinds [expr {$column in $legs ? "S" : "D S"}]
-    foreach kind $kinds {
+    foreach kind {D S} {
         set x [terminal $name $kind]
         rect m1 [expr {$x - 0.13}] [expr {$rail_y - 0.2}] [expr {$x + 0.13}] [expr {[strip_low $name] + 0.2}]
     }
-    if {$column ni $legs} {
-        set gate_y [lindex [pin $name G] 1]
-        rect m1 [expr {[terminal $name D] - 0.13}] [expr {[strip_high $name] - 0.3}] \
-            [expr {[terminal $name S] + 0.13}] [expr {$gate_y + 0.08}]
-    }
+    set gate_y [lindex [pin $name G] 1]
+    rect m1 [expr {[terminal $name D] - 0.13}] [expr {[strip_high $name] - 0.3}] \
+        [expr {[terminal $name S] + 0.13}] [expr {$gate_y + 0.08}]
 }
 
 # column straps
 foreach column $legs {
-    set unit unit$column
     set switch switch$column
+    set unit unit$column
     set casc casc$column
-    set xd [terminal $unit D]
-    strip_m2 $xd [strip_low $unit] [expr {$strap1 + 0.15}] [strip_low $unit] [strip_high $unit]
-    foreach x [terminal $switch S] {
-        strip_m2 $x [expr {$strap1 - 0.15}] [strip_high $switch] [strip_low $switch] [strip_high $switch]
-    }
-    hwire m2 $strap1 [expr {$xd - 0.13}] [expr {[lindex [terminal $switch S] end] + 0.13}]
     foreach x [terminal $switch D] {
-        strip_m2 $x [strip_low $switch] [expr {$strap2 + 0.15}] [strip_low $switch] [strip_high $switch]
+        strip_m2 $x [strip_low $switch] [expr {$strap1 + 0.15}] [strip_low $switch] [strip_high $switch]
     }
+    set xs [terminal $unit S]
+    strip_m2 $xs [expr {$strap1 - 0.15}] [strip_high $unit] [strip_low $unit] [strip_high $unit]
+    hwire m2 $strap1 [expr {[lindex [terminal $switch D] 0] - 0.13}] [expr {$xs + 0.13}]
+    set xd [terminal $unit D]
+    strip_m2 $xd [strip_low $unit] [expr {$strap2 + 0.15}] [strip_low $unit] [strip_high $unit]
     foreach x [terminal $casc S] {
         strip_m2 $x [expr {$strap2 - 0.15}] [strip_high $casc] [strip_low $casc] [strip_high $casc]
     }
-    hwire m2 $strap2 [expr {[lindex [terminal $switch D] 0] - 0.13}] [expr {[lindex [terminal $switch D] end] + 0.13}]
+    set strap2_x0($column) [expr {$xd - 0.13}]
+    set strap2_x1($column) [expr {[lindex [terminal $casc S] end] + 0.13}]
     foreach x [terminal $casc D] {
         strip_m2 $x [strip_low $casc] [expr {$strap3 + 0.15}] [strip_low $casc] [strip_high $casc]
     }
@@ -365,20 +386,32 @@ proc mirror_ring {x0 y0 x1 y1 width rail_y} {
 mirror_ring $ring_x0 $ring_y0 $ring_x1 $ring_y1 $ring_width $rail_y
 
 # channel c0
+# The replica's unit drain nr leaves on the strap between unit and cascode, through the
+# gap left of its column. The gate lines rise through the gaps beside it.
 set c0_y [expr {$ring_y1 + 0.3}]
-set c0_top [channel c0 $c0_y {iout0 iout1 iout2 iout3 vg vcas ena}]
+set c0_top [channel c0 $c0_y {iout0 iout1 iout2 iout3 vcas ena vrep vg nr}]
 foreach column $legs {
     set xc [lindex [terminal casc$column D] 1]
     riser $xc $strap3 c0 [dict get $outputs [lindex $order $column]]
+}
+proc gap {column} {
+    global center
+    return [expr {($center($column) + $center([expr {$column + 1}])) / 2.0}]
 }
 proc line_riser {x y channel net} {
     via1 $x [expr {$y + 0.07}]
     riser $x [expr {$y + 0.07}] $channel $net
 }
 set r_column [lsearch $order r]
-line_riser [expr {($center($r_column) + $center([expr {$r_column + 1}])) / 2.0}] $unit_gate_y c0 vg
-line_riser [expr {($center($r_column) + $center([expr {$r_column - 1}])) / 2.0}] $switch_gate_y c0 ena
-line_riser [expr {($center([expr {$r_column + 1}]) + $center([expr {$r_column + 2}])) / 2.0}] $casc_gate_y c0 vcas
+set nr_x [gap [expr {$r_column - 1}]]
+set strap2_x0($r_column) [expr {$nr_x - 0.13}]
+riser $nr_x $strap2 c0 nr
+line_riser [gap $r_column] $unit_gate_y c0 vg
+line_riser [gap [expr {$r_column + 1}]] $casc_gate_y c0 vcas
+line_riser [gap [expr {$r_column - 2}]] $switch_gate_y c0 ena
+foreach column $legs {
+    hwire m2 $strap2 $strap2_x0($column) $strap2_x1($column)
+}
 
 # capacitor and resistors
 set band_y [expr {$c0_top + 1.0}]
@@ -407,30 +440,31 @@ rect m5 [expr {$top_x - 1.0}] $island_y0 [expr {$top_x + 1.0}] $island_y1
 rect via5 [expr {$top_x - 0.66}] [expr {$island_mid - 0.31}] [expr {$top_x - 0.04}] [expr {$island_mid + 0.31}]
 stack [expr {$top_x + 0.55}] $island_mid
 
-# bottom plate
-set bottom_x [expr {$cap_x - $cap_size / 2.0 + 10.0}]
-rect m5 [expr {$bottom_x - 1.0}] [expr {$plate_top - 1.0}] [expr {$bottom_x + 1.0}] $island_y1
-stack $bottom_x $island_mid
-
 # resistor strips
-# The pitch keeps the EXTBlock added after Magic 0.31 um apart (EXTB.b).
+# Long resistors are drawn as equal strips in series. RZ, RHEAD and the RF strips hang from
+# the top of the band, the level shift stands on its bottom. The pitch keeps the EXTBlock
+# added after Magic 0.31 um apart (EXTB.b).
 set strip_pitch 1.7
 set strip_x [expr {$cap_x + $cap_size / 2.0 + 2.5}]
-set rz_half [snap [expr {$rz_l / 2.0}]]
-foreach name {rza rzb} length [list $rz_half [expr {$rz_l - $rz_half}]] {
-    set params [list w $rz_w l $length guard 0 bar 0 vias 0]
+
+proc strips {names w l side} {
+    global strip_x strip_pitch plate_top band_y
+    set params [list w $w l [snap [expr {double($l) / [llength $names]}]] guard 0 bar 0 vias 0]
     lassign [extent rppd $params] width height
-    place $name rppd $strip_x [expr {$plate_top - $height}] $params
-    set strip_x [expr {$strip_x + $strip_pitch}]
+    set y [expr {$side eq "top" ? $plate_top - $height : $band_y}]
+    foreach name $names {
+        place $name rppd $strip_x $y $params
+        set strip_x [expr {$strip_x + $strip_pitch}]
+    }
 }
-set strip_x [expr {$strip_x + 2.0}]
-set rf_names {rfd0 rf1 rf2 rf3 rf4 rf5 rf6 rf7 rf8 rfd9}
-set params [list w $rf_w l $rf_l guard 0 bar 0 vias 0]
-lassign [extent rppd $params] width height
-foreach name $rf_names {
-    place $name rppd $strip_x [expr {$plate_top - $height}] $params
-    set strip_x [expr {$strip_x + $strip_pitch}]
-}
+set group_gap 2.0
+strips {rz_a rz_b} $rz_w $rz_l top
+set strip_x [expr {$strip_x + $group_gap}]
+strips {ru1 ru2 ru3 ru4} $rupper_w $rupper_l bottom
+strips {rl1 rl2} $rlower_w $rlower_l bottom
+set strip_x [expr {$strip_x + $group_gap}]
+strips {rh_a rh_b} $rhead_w $rhead_l top
+strips {rfd0 rf1 rf2 rf3 rf4 rf5 rf6 rf7 rf8 rfd9} $rf_w [expr {$rf_l * 10}] top
 
 # head joins, R1 on top and R2 below
 proc head_join {a b label} {
@@ -443,8 +477,11 @@ proc head_pad {name label} {
     hwire m1 $y [expr {$x - 0.45}] [expr {$x + 0.45}] 0.3
     return [list $x $y]
 }
-head_join rza rzb R2
-foreach {a b label} {rf1 rf2 R2 rf2 rf3 R1 rf3 rf4 R2 rf4 rf5 R1 rf5 rf6 R2 rf6 rf7 R1 rf7 rf8 R2} {
+foreach {a b label} {
+    rz_a rz_b R2   rh_a rh_b R2
+    ru1 ru2 R1   ru2 ru3 R2   ru3 ru4 R1   ru4 rl1 R2   rl1 rl2 R1
+    rf1 rf2 R2   rf2 rf3 R1   rf3 rf4 R2   rf4 rf5 R1   rf5 rf6 R2   rf6 rf7 R1   rf7 rf8 R2
+} {
     head_join $a $b $label
 }
 foreach name {rfd0 rfd9} {
@@ -453,57 +490,70 @@ foreach name {rfd0 rfd9} {
     vwire m1 $x $y2 $y1 0.5
 }
 
+proc head_riser {name label channel net} {
+    lassign [head_pad $name $label] x y
+    via1 $x $y
+    riser $x $y $channel $net
+}
+head_riser ru1 R2 c0 vrep
+head_riser rl1 R2 c0 vg
+head_riser rl2 R2 c0 nr
+
 # channel c1
 # Nets reached only from below take the lowest tracks, nets reached only from above the
 # highest, and shared nets lie between, so risers from the two sides overlap only there.
 set c1_y [expr {$band_top + 0.5}]
-set c1_top [channel c1 $c1_y {vrb nz vss vr o1 out vdd vg vcas nbias d1 nload enb boostb}]
-
-proc head_up {name channel net} {
-    lassign [head_pad $name R1] x y
-    via1 $x $y
-    riser $x $y $channel $net
+set c1_top [channel c1 $c1_y {vrb vr vss nz o1 vdd vhead vrep s6 s6b vcas nbias enb boostb}]
+foreach {name net} {rf1 vr rf8 vrb rfd0 vss rfd9 vss rz_a o1 rz_b nz rh_a vhead rh_b vr} {
+    head_riser $name R1 c1 $net
 }
-head_up rf1 c1 vr
-head_up rf8 c1 vrb
-head_up rfd0 c1 vss
-head_up rfd9 c1 vss
-head_up rza c1 o1
-head_up rzb c1 nz
 riser [expr {$top_x + 0.55}] $island_mid c1 nz
-riser $bottom_x $island_mid c1 out
 
 # PMOS row
 # The generated boxes include the NWell surround, so the devices need almost no gap.
 set p_y [expr {$c1_top + 0.8}]
 set source_half [expr {$source_w / 2.0}]
-set p_right [row [expr {$core_x0 + 1.0}] $p_y 0.2 [list \
-    [list pdummy1 sg13_lv_pmos $source_half $source_l 1] \
-    [list mpr_a sg13_lv_pmos $source_half $source_l 1] \
-    [list mps_a sg13_lv_pmos $source_half $source_l 1] \
-    [list mps_b sg13_lv_pmos $source_half $source_l 1] \
-    [list mpr_b sg13_lv_pmos $source_half $source_l 1] \
-    [list pdummy2 sg13_lv_pmos $source_half $source_l 1] \
+set p_devices [list \
     [list mpc sg13_lv_pmos $mpc_w $mpc_l 1] \
-    [list mpb sg13_lv_pmos $mpb_w $mpb_l 1] \
-    [list m3 sg13_lv_pmos $load_w $load_l 1] \
-    [list m4 sg13_lv_pmos $load_w $load_l 1] \
+    [list mpb sg13_lv_pmos $mpb_w $mpb_l 1]]
+foreach name {pdummy1 mpd_a mpr_a mps_a mps_b mpr_b mpd_b pdummy2} {
+    lappend p_devices [list $name sg13_lv_pmos $source_half $source_l 1]
+}
+lappend p_devices \
+    [list mlim sg13_lv_pmos $mlim_w $mlim_l 1] \
+    [list ms6 sg13_lv_pmos $ms6_w $ms6_l 1] \
     [list m6 sg13_lv_pmos $m6_w $m6_l $m6_nf] \
+    [list m4 sg13_lv_pmos $load_w $load_l 1] \
+    [list m3 sg13_lv_pmos $load_w $load_l 1] \
     [list miep sg13_lv_pmos $inv_p_w $inv_l 1] \
-    [list mibp sg13_lv_pmos $inv_p_w $inv_l 1] \
-    [list mopu sg13_lv_pmos $mopu_w $mopu_l 1]]]
-set p_names {pdummy1 mpr_a mps_a mps_b mpr_b pdummy2 mpc mpb m3 m4 m6 miep mibp mopu}
+    [list mibp sg13_lv_pmos $inv_p_w $inv_l 1]
+set p_right [row [expr {$core_x0 + 1.0}] $p_y 0.2 $p_devices]
+set p_names [lmap device $p_devices {lindex $device 0}]
 set p_top [row_top $p_names]
 
-foreach {name drain gate} {
-    pdummy1 vdd vdd   mpr_a vg pg   mps_a vr pg   mps_b vr pg   mpr_b vg pg   pdummy2 vdd vdd
-    mpc vcas pg   mpb nbias pg   m3 d1 d1   m4 o1 d1   m6 out o1
-    miep enb ena   mibp boostb boost   mopu o1 ena
+# Drains marked up reach c2 above the row; m4 reaches both channels and so carries o1 across.
+set p_up {}
+foreach {name source drain drain_way gate} {
+    mpc vdd vcas down pg   mpb vdd nbias down pg   pdummy1 vdd vdd down vdd
+    mpd_a vdd out up out   mpr_a vdd vrep down pg   mps_a vdd vhead down pg
+    mps_b vdd vhead down pg   mpr_b vdd vrep down pg   mpd_b vdd out up out
+    pdummy2 vdd vdd down vdd   mlim s6 s6b down out   ms6 vdd s6 down enb
+    m6 s6b nd up o1   m4 vdd o1 both d1   m3 vdd d1 up d1
+    miep vdd enb down ena   mibp vdd boostb down boost
 } {
-    pins_down $name S c1 vdd
-    pins_down $name D c1 $drain
+    pins_down $name S c1 $source
+    if {$drain_way ne "up"} {pins_down $name D c1 $drain}
+    if {$drain_way ne "down"} {lappend p_up $name $drain}
     lappend p_gates $name $gate
 }
+
+# bottom plate
+# It rises under MPC's source, which comes down to the same vdd track, so that the two
+# risers meet instead of crowding each other.
+set bottom_x [lindex [terminal mpc S] 0]
+rect m5 [expr {$bottom_x - 1.0}] [expr {$plate_top - 1.0}] [expr {$bottom_x + 1.0}] $island_y1
+stack $bottom_x $island_mid
+riser $bottom_x $island_mid c1 vdd
 
 # n-tap and shared NWell
 set ntap_y [expr {$p_top + 0.9}]
@@ -512,9 +562,12 @@ rect nwell [expr {$core_x0 - 1.0}] [expr {$p_y - 0.4}] [expr {$p_right + 0.6}] [
 
 # channel c2
 set c2_y [expr {$ntap_y + 1.6}]
-set c2_top [channel c2 $c2_y {vdd pg ena boost d1 o1 enb tail vss out nload nbias nbb boostb vcas vx}]
+set c2_top [channel c2 $c2_y {vdd pg ena boost out enb o1 d1 nd tail vss nbias nbb nt boostb vcas vx}]
 foreach {name gate} $p_gates {
     gate_up $name c2 $gate
+}
+foreach {name drain} $p_up {
+    pins_up $name D c2 $drain
 }
 set x [expr {$core_x0 - 0.1}]
 via1 $x [expr {$ntap_y + 0.5}]
@@ -524,53 +577,58 @@ riser $x [expr {$ntap_y + 0.5}] c2 vdd
 set ptap_y [expr {$c2_top + 0.5}]
 set n_y [expr {$ptap_y + 1.9}]
 
-# NMOS row, input pair A B B A first
-set n_right [row [expr {$core_x0 + 1.0}] $n_y 0.45 [list \
-    [list m1_a sg13_lv_nmos [expr {$pair_w / 2.0}] $pair_l 1] \
-    [list m2_a sg13_lv_nmos [expr {$pair_w / 2.0}] $pair_l 1] \
-    [list m2_b sg13_lv_nmos [expr {$pair_w / 2.0}] $pair_l 1] \
-    [list m1_b sg13_lv_nmos [expr {$pair_w / 2.0}] $pair_l 1] \
-    [list m5 sg13_lv_nmos $m5_w $m5_l 1] \
-    [list m5b sg13_lv_nmos $m5b_w $m5b_l 1] \
-    [list m7 sg13_lv_nmos $m7_w $m7_l 1] \
-    [list mnl sg13_lv_nmos $mnl_w $mnl_l 1] \
-    [list msb1 sg13_lv_nmos $msb_w $msb_l 1] \
-    [list msb2 sg13_lv_nmos $msb_w $msb_l 1] \
-    [list mibn sg13_lv_nmos $inv_n_w $inv_l 1] \
-    [list mien sg13_lv_nmos $inv_n_w $inv_l 1] \
-    [list mnc1 sg13_lv_nmos $mnc1_w $mnc1_l 1] \
+# NMOS row
+# Bias and logic devices sit at the left. The output stage lies under the source diodes
+# and MLIM, and the input pair A B B A with its tail under M6, M4 and M3.
+set gap_n 0.45
+set bias_devices [list \
+    [list mnb sg13_lv_nmos $mnb_w $mnb_l 1] \
     [list mnc2 sg13_lv_nmos $mnc2_w $mnc2_l 1] \
-    [list mnb sg13_lv_nmos $mnb_w $mnb_l 1]]]
-set n_names {m1_a m2_a m2_b m1_b m5 m5b m7 mnl msb1 msb2 mibn mien mnc1 mnc2 mnb}
+    [list mnc1 sg13_lv_nmos $mnc1_w $mnc1_l 1] \
+    [list mien sg13_lv_nmos $inv_n_w $inv_l 1] \
+    [list mibn sg13_lv_nmos $inv_n_w $inv_l 1] \
+    [list msb2 sg13_lv_nmos $msb_w $msb_l 1] \
+    [list msb1 sg13_lv_nmos $msb_w $msb_l 1]]
+set stage_devices [list \
+    [list mnd sg13_lv_nmos $mnd_w $mnd_l 1] \
+    [list mnt sg13_lv_nmos $mnt_w $mnt_l 1] \
+    [list mntc sg13_lv_nmos $mntc_w $mntc_l 1]]
+set pair_half [expr {$pair_w / 2.0}]
+set pair_devices [list \
+    [list m5b sg13_lv_nmos $m5b_w $m5b_l 1] \
+    [list m5 sg13_lv_nmos $m5_w $m5_l 1] \
+    [list m1_a sg13_lv_nmos $pair_half $pair_l 1] \
+    [list m2_a sg13_lv_nmos $pair_half $pair_l 1] \
+    [list m2_b sg13_lv_nmos $pair_half $pair_l 1] \
+    [list m1_b sg13_lv_nmos $pair_half $pair_l 1]]
+row [expr {$core_x0 + 1.0}] $n_y $gap_n $bias_devices
+row [expr {[edge mlim left] - 6.0}] $n_y $gap_n $stage_devices
+set n_right [row [edge mlim right] $n_y $gap_n $pair_devices]
+set n_names {}
+foreach device [concat $bias_devices $stage_devices $pair_devices] {
+    lappend n_names [lindex $device 0]
+}
 tie p [expr {$core_x0 - 0.6}] $ptap_y [expr {$n_right + 0.3}] [expr {$ptap_y + 1.0}]
-
-# MPL in its own NWell at the end of the row
-set island_x [expr {$n_right + 1.6}]
-set island_right [row $island_x $n_y 0.2 [list [list mpl sg13_lv_pmos $mpl_w $mpl_l 1]]]
-set mpl_tap_y [expr {[edge mpl top] + 0.8}]
-tie n $island_x $mpl_tap_y [expr {$island_right + 1.4}] [expr {$mpl_tap_y + 1.0}]
-rect nwell [expr {$island_x - 0.4}] [edge mpl bottom] [expr {$island_right + 1.8}] [expr {$mpl_tap_y + 1.4}]
-set x [expr {$island_right + 0.9}]
-via1 $x [expr {$mpl_tap_y + 0.5}]
-riser $x [expr {$mpl_tap_y + 0.5}] c2 vdd
-lappend n_names mpl
 set n_top [row_top $n_names]
 set x [expr {$core_x0 - 0.1}]
 via1 $x [expr {$ptap_y + 0.5}]
 riser $x [expr {$ptap_y + 0.5}] c2 vss
 
+# channel c3
 set c3_y [expr {$n_top + 0.7}]
-set c3_top [channel c3 $c3_y {vg vr nbias nbb nload boost boostb ena enb vcas vx}]
+set c3_top [channel c3 $c3_y {vg vr nbias nbb nd boost boostb ena vcas vx}]
 foreach {name drain source gate} {
-    m1_a d1 tail vg   m2_a o1 tail vr   m2_b o1 tail vr   m1_b d1 tail vg
-    m5 tail vss nbias   m5b tail vss nbb   m7 out vss nload   mnl nload vss nload
+    m1_a d1 tail vr   m2_a o1 tail vg   m2_b o1 tail vg   m1_b d1 tail vr
+    m5 tail vss nbias   m5b tail vss nbb   mnd nd vss nd   mnt nt vss nd   mntc out nt vcas
     msb1 nbias nbb boost   msb2 nbb vss boostb   mibn boostb vss boost   mien enb vss ena
-    mnc1 vcas vx vcas   mnc2 vx vss vx   mnb nbias vss nbias   mpl nload vdd enb
+    mnc1 vcas vx vcas   mnc2 vx vss vx   mnb nbias vss nbias
 } {
     pins_down $name D c2 $drain
     pins_down $name S c2 $source
     gate_up $name c3 $gate
 }
+pins_up mnd D c3 nd
+pins_up mnc2 D c3 vx
 
 # spines and tracks
 set spine_x 0.5
@@ -606,13 +664,13 @@ proc port_label {name layer x y} {
     box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     label $name c $layer
 }
-foreach {port net} {vdd vdd vss vss vg vg vr vr vcas vcas nbias nbias boost boost ena ena amp_out out} {
+foreach {port net} {vdd vdd vss vss vg vg vr vr vcas vcas nbias nbias boost boost ena ena} {
     set ys [lsort -real $spine_ys($net)]
     port_label $port m2 $spine($net) [expr {[lindex $ys 0] + 0.3}]
 }
-foreach {port channel} {vrb c1 pg c2 iout0 c0 iout1 c0 iout2 c0 iout3 c0} {
-    set xs [lsort -real $span($channel,$port)]
-    port_label $port m3 [expr {[lindex $xs 0] + 0.3}] $track($channel,$port)
+foreach {port channel net} {amp_out c2 out pg c2 pg vrb c1 vrb iout0 c0 iout0 iout1 c0 iout1 iout2 c0 iout2 iout3 c0 iout3} {
+    set xs [lsort -real $span($channel,$net)]
+    port_label $port m3 [expr {[lindex $xs 0] + 0.3}] $track($channel,$net)
 }
 
 select top cell

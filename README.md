@@ -26,7 +26,7 @@ The current comes from zero-temperature-coefficient (ZTC) biasing. An op-amp hol
 | cell | view | contents |
 |---|---|---|
 | cobble_bias | SPICE, spice/cobble_bias.spice | cobble_core, startup, trim_ladder, powerdown |
-| cobble_core | SPICE, spice/cobble_core.spice, and layout, layout/cobble_core.tcl | ztc_opamp, ztc_loop, ztc_mirror, drawn as one cell of 11,509 um2 |
+| cobble_core | SPICE, spice/cobble_core.spice, and layout, layout/cobble_core.tcl | ztc_opamp, ztc_loop, ztc_mirror, drawn as one cell of 12,680 um2 |
 | ztc_opamp | xschem | NMOS pair in weak inversion (0.25 uA a side, 0.75 uA while boosted), PMOS mirror load, PMOS second stage with a sink biased from the buffered enable, 3 pF cap_cmim Miller capacitor with an rppd zero resistor, a weak PMOS that holds the first-stage output at vdd in power-down |
 | ztc_loop | xschem | matched PMOS sources for the replica and the resistor, eight fixed rppd strips, a cascode bias that follows vg, op-amp bias branch |
 | ztc_mirror | xschem | nine equal units (W 4.5 um, L 5 um) with weak-inversion cascodes and thick-oxide leg switches, replica in the middle |

@@ -29,9 +29,11 @@ cld3 out3 0 1p
 vsup vdd 0 dc {vdd}
 
 * the core alone has no start-up circuit, so the working state is reached from a nodeset
+* and a 55 nA pull on the source gates, without which ss settles in the zero-current state
 .nodeset v(vg)=0.45 v(vr)=0.45 v(vrb)=0.11 v(li)=0.55 v(lo)=0.55 v(vcas)=0.62 v(nbias)=0.37
-.nodeset v(xcore.xamp_o1)=0.75 v(xcore.xamp_nz)=0.75 v(xcore.xamp_d1)=0.77 v(xcore.xamp_tail)=0.31
-.nodeset v(xcore.xamp_nload)=0.4 v(xcore.xloop_vx)=0.35 v(xcore.xmirror_mr)=0.35 v(xcore.xmirror_nr)=0.34
+.nodeset v(xcore.xamp_o1)=0.62 v(xcore.xamp_nz)=0.62 v(xcore.xamp_nd)=0.39 v(xcore.vrep)=0.56
+.nodeset v(xcore.xloop_vx)=0.35 v(xcore.xmirror_nr)=0.34
+rkick li 0 10meg
 .nodeset v(out0)=0.78 v(out1)=0.78 v(out2)=0.78 v(out3)=0.78
 
 .control

@@ -98,7 +98,7 @@ T {switch, opens the second stage in power-down} 360 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M6 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l204 lab=nd}
 C {lab_pin.sym} 380 0 0 0 {name=l205 lab=o1}
-C {lab_pin.sym} 420 -30 0 1 {name=l206 lab=s6b}
+C {lab_pin.sym} 420 -30 0 1 {name=l206 lab=s6}
 C {lab_pin.sym} 420 0 0 1 {name=l207 lab=vdd}
 T {10 times M4 in W/L: 2.5 uA at the balanced o1, so o1 sits at d1 at every supply} 440 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 150 0 0 {name=MND l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -124,9 +124,3 @@ C {lab_pin.sym} 580 -100 0 0 {name=l221 lab=out}
 C {lab_pin.sym} 620 -130 0 1 {name=l222 lab=vdd}
 C {lab_pin.sym} 620 -100 0 1 {name=l223 lab=vdd}
 T {diode matched to the sources MPR and MPS} 640 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MLIM l=4u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -70 0 1 {name=l300 lab=s6b}
-C {lab_pin.sym} 780 -100 0 0 {name=l301 lab=out}
-C {lab_pin.sym} 820 -130 0 1 {name=l302 lab=s6}
-C {lab_pin.sym} 820 -100 0 1 {name=l303 lab=vdd}
-T {current limit in series with M6, gate on out: it passes at most 1.3 times the current that MPD asks of M6, so after a brown-out the output current climbs by that factor per loop delay and o1's wind-up cannot overshoot it} 860 -100 0 0 0.2 0.2 {}

@@ -8,7 +8,6 @@ set mpc_w 2;        set mpc_l 4
 set mpb_w 2;        set mpb_l 4
 set load_w 1;       set load_l 2        ;# XM3, XM4
 set m6_w 10;        set m6_l 2;         set m6_nf 2
-set mlim_w 3.2;     set mlim_l 4
 set ms6_w 4;        set ms6_l 0.13
 set inv_p_w 0.6;    set inv_n_w 0.3;    set inv_l 0.13   ;# XMIEP/XMIEN, XMIBP/XMIBN
 set m5_w 0.5;       set m5_l 4
@@ -503,7 +502,7 @@ head_riser rl2 R2 c0 nr
 # Nets reached only from below take the lowest tracks, nets reached only from above the
 # highest, and shared nets lie between, so risers from the two sides overlap only there.
 set c1_y [expr {$band_top + 0.5}]
-set c1_top [channel c1 $c1_y {vrb vr vss nz o1 vdd vhead vrep s6 s6b vcas nbias enb boostb}]
+set c1_top [channel c1 $c1_y {vrb vr vss nz o1 vdd vhead vrep s6 vcas nbias enb boostb}]
 foreach {name net} {rf1 vr rf8 vrb rfd0 vss rfd9 vss rz_a o1 rz_b nz rh_a vhead rh_b vr} {
     head_riser $name R1 c1 $net
 }
@@ -520,7 +519,6 @@ foreach name {pdummy1 mpd_a mpr_a mps_a mps_b mpr_b mpd_b pdummy2} {
     lappend p_devices [list $name sg13_lv_pmos $source_half $source_l 1]
 }
 lappend p_devices \
-    [list mlim sg13_lv_pmos $mlim_w $mlim_l 1] \
     [list ms6 sg13_lv_pmos $ms6_w $ms6_l 1] \
     [list m6 sg13_lv_pmos $m6_w $m6_l $m6_nf] \
     [list m4 sg13_lv_pmos $load_w $load_l 1] \
@@ -537,8 +535,8 @@ foreach {name source drain drain_way gate} {
     mpc vdd vcas down pg   mpb vdd nbias down pg   pdummy1 vdd vdd down vdd
     mpd_a vdd out up out   mpr_a vdd vrep down pg   mps_a vdd vhead down pg
     mps_b vdd vhead down pg   mpr_b vdd vrep down pg   mpd_b vdd out up out
-    pdummy2 vdd vdd down vdd   mlim s6 s6b down out   ms6 vdd s6 down enb
-    m6 s6b nd up o1   m4 vdd o1 both d1   m3 vdd d1 up d1
+    pdummy2 vdd vdd down vdd   ms6 vdd s6 down enb
+    m6 s6 nd up o1   m4 vdd o1 both d1   m3 vdd d1 up d1
     miep vdd enb down ena   mibp vdd boostb down boost
 } {
     pins_down $name S c1 $source
@@ -579,7 +577,7 @@ set n_y [expr {$ptap_y + 1.9}]
 
 # NMOS row
 # Bias and logic devices sit at the left. The output stage lies under the source diodes
-# and MLIM, and the input pair A B B A with its tail under M6, M4 and M3.
+# and MS6, and the input pair A B B A with its tail under M6, M4 and M3.
 set gap_n 0.45
 set bias_devices [list \
     [list mnb sg13_lv_nmos $mnb_w $mnb_l 1] \
@@ -602,8 +600,8 @@ set pair_devices [list \
     [list m2_b sg13_lv_nmos $pair_half $pair_l 1] \
     [list m1_b sg13_lv_nmos $pair_half $pair_l 1]]
 row [expr {$core_x0 + 1.0}] $n_y $gap_n $bias_devices
-row [expr {[edge mlim left] - 6.0}] $n_y $gap_n $stage_devices
-set n_right [row [edge mlim right] $n_y $gap_n $pair_devices]
+row [expr {[edge ms6 left] - 6.0}] $n_y $gap_n $stage_devices
+set n_right [row [edge ms6 right] $n_y $gap_n $pair_devices]
 set n_names {}
 foreach device [concat $bias_devices $stage_devices $pair_devices] {
     lappend n_names [lindex $device 0]

@@ -263,6 +263,15 @@ proc row {x y gap devices} {
     return [expr {$x - $gap}]
 }
 
+proc row_width {gap devices} {
+    set width [expr {-$gap}]
+    foreach device $devices {
+        lassign $device name type w l nf
+        set width [expr {$width + [lindex [extent $type [mos_params $w $l $nf]] 0] + $gap}]
+    }
+    return $width
+}
+
 proc row_top {names} {
     set top -1e9
     foreach name $names {set top [expr {max($top, [edge $name top])}]}
@@ -576,8 +585,9 @@ set ptap_y [expr {$c2_top + 0.5}]
 set n_y [expr {$ptap_y + 1.9}]
 
 # NMOS row
-# Bias and logic devices sit at the left. The output stage lies under the source diodes
-# and MS6, and the input pair A B B A with its tail under M6, M4 and M3.
+# Bias and logic devices sit at the left. The input pair A B B A with its tail starts at the
+# PMOS dummy's right edge, under MS6, M6, M4 and M3, and the output stage ends just left of it.
+# Keep MNTC's drain riser (out) away from MS6's gate riser (enb): they would overlap in c2.
 set gap_n 0.45
 set bias_devices [list \
     [list mnb sg13_lv_nmos $mnb_w $mnb_l 1] \
@@ -600,8 +610,9 @@ set pair_devices [list \
     [list m2_b sg13_lv_nmos $pair_half $pair_l 1] \
     [list m1_b sg13_lv_nmos $pair_half $pair_l 1]]
 row [expr {$core_x0 + 1.0}] $n_y $gap_n $bias_devices
-row [expr {[edge ms6 left] - 6.0}] $n_y $gap_n $stage_devices
-set n_right [row [edge ms6 right] $n_y $gap_n $pair_devices]
+set pair_x [edge pdummy2 right]
+row [expr {$pair_x - $gap_n - [row_width $gap_n $stage_devices]}] $n_y $gap_n $stage_devices
+set n_right [row $pair_x $n_y $gap_n $pair_devices]
 set n_names {}
 foreach device [concat $bias_devices $stage_devices $pair_devices] {
     lappend n_names [lindex $device 0]

@@ -9,7 +9,7 @@ xstart vdd 0 li vr vg nbias ena startup
 xpd vdd 0 en li vg vcas nbias boostpd ena powerdown
 vinj lo li dc 0 ac 0
 .nodeset v(xpd.ramp_pulse)=1.2 v(xpd.ramp_boost)=1.2 v(xpd.pulse_armed)=0 v(xpd.boost_armed)=0 v(xpd.pulse_n)=1.2 v(xpd.boost_n)=1.2
-.nodeset v(vg)=0.45 v(vr)=0.45 v(li)=0.55 v(vcas)=0.65 v(nbias)=0.38 v(xcore.xamp_o1)=0.62 v(xstart.su)=0
+.nodeset v(vg)=0.45 v(vr)=0.45 v(li)=0.55 v(vcas)=0.65 v(nbias)=0.38 v(xcore.xamp_o1)=0.77 v(xstart.su)=0
 iinj 0 li dc 0 ac 0
 
 * boost driven by the bench here, the power-down cell's own output is left open

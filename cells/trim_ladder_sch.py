@@ -7,8 +7,10 @@ BITS = 5
 STRIP_W = "1e-6"
 STRIP_L = "2.6e-6"
 # switch width follows its own segment, so every switch adds the same share of its segment
-SWITCH_FINGERS = [8, 4, 2, 1, 1]
-SWITCH_WIDTHS = ["72u", "36u", "18u", "9u", "4.5u"]
+# the on-resistance rises about 0.3%/K, so at high codes (ff, wcs passives) a 2% share
+# tilted the box coefficient by about 40 ppm/C; 0.3% leaves under 7 ppm/C
+SWITCH_FINGERS = [48, 24, 12, 6, 3]
+SWITCH_WIDTHS = ["432u", "216u", "108u", "54u", "27u"]
 NMOS = "model=sg13_lv_nmos spiceprefix=X"
 PMOS = "model=sg13_lv_pmos spiceprefix=X"
 
@@ -91,7 +93,7 @@ def build():
         sheet.label(gate_x + 20, gate_y + 30, nodes[0])
         sheet.label(gate_x + 20, gate_y, "vss")
         sheet.label(gate_x - 20, gate_y, f"gate{bit}", left=True)
-        sheet.text(f"{SWITCH_WIDTHS[bit]} wide: about 2% of its own segment at 10 uA", gate_x - 60, gate_y + 50)
+        sheet.text(f"{SWITCH_WIDTHS[bit]} wide: about 0.3% of its own segment at 10 uA", gate_x - 60, gate_y + 50)
 
         # bit gated by the buffered enable, so the pins see only small gates in power-down
         logic_y = gate_y + 200

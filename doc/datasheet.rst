@@ -3,7 +3,7 @@ cobble-bias datasheet
 
 cobble-bias is a bias-current IP for IHP SG13G2. It sinks four 20 uA currents that hold within 5% over process, a 1.08 to 1.32 V supply and 0 to 110 C after one trim at 27 C and 1.2 V. An enable pin powers it down to about 100 nA and wakes it within about 1 us, without a current spike on the outputs.
 
-The current comes from zero-temperature-coefficient (ZTC) biasing. An op-amp holds the voltage across an rppd resistor equal to the gate voltage of a diode-connected sg13_lv NMOS replica, so the loop current is V_G / R. The replica runs just above its ZTC point, where V_G rises with temperature at the resistor's own rate, so V_G / R is flat to first order. Four cascoded copies of the replica, each of two units placed common-centroid with it, are the outputs. A 5-bit code on pins trims R once per die.
+The current comes from zero-temperature-coefficient (ZTC) biasing. An op-amp holds the voltage across an rppd resistor equal to the gate voltage of a diode-connected sg13_lv NMOS replica, so the loop current is V_G / R. The op-amp sets the sources' gate voltage pg through a current into a diode matched to them, so pg follows the supply by itself and a supply step does not reach the outputs through the loop's bandwidth. The replica runs just above its ZTC point, where V_G rises with temperature at the resistor's own rate, so V_G / R is flat to first order. Four cascoded copies of the replica, each of two units placed common-centroid with it, are the outputs. A resistive level shift keeps the replica's cascode saturated, and each leg has a thick-oxide switch at its unit's source. A 5-bit code on pins trims R once per die.
 
 Pins
 ----
@@ -69,6 +69,17 @@ With en low, the buffered enable opens the mirror's leg switches (thick-oxide NM
 
 A rising enable edge releases the loop and starts two one-shots. The first pre-charges vcas and nbias for about 300 ns. The second boosts the op-amp's tail to three times its current for about 0.5 to 1 us, for speed. The start-up cell pulls pg down until the resistor branch conducts. The loop's own source charges vg at its final current, so the outputs rise with at most a few percent of overshoot and settle within 1% in about 1 us.
 
+Supply steps and brown-outs
+---------------------------
+
+The outputs hold through supply steps inside the range. The supply-step bench trims the die, keeps en and the trim pins on the stepped supply, and steps the supply by 100 mV with 10 ns edges at both ends of the range and over the full range with 100 ns edges. The rows step_dev and fullstep_dev in the table below give the largest deviation from the final current, and step_settle_us in the bench's output the time back within 1%.
+
+After a brown-out the outputs overshoot. After 10 us at 0.7 or 0.5 V and a return in 100 ns, the outputs exceed their final current by up to the brownout_peak figure below before they settle, because the op-amp's integrator winds up while the loop is out of regulation. The project's 20% limit on it is not met and is listed as open. A next stage that must not see this should hold off after a supply dip, for example by the enable.
+
+.. image:: plot_fullstep.png
+
+Outputs and supply through the full-range step at every corner, extracted core.
+
 Electrical characteristics
 --------------------------
 
@@ -89,37 +100,37 @@ The trim transfer comes from the model bench's block run at each corner of the s
      - Chosen code
      - Step beside it
    * - tt
-     - 14.47 uA
-     - 19.75 uA (-1.3%)
-     - 28.97 uA
+     - 14.12 uA
+     - 19.39 uA (-3.0%)
+     - 28.69 uA
      - 17
-     - 2.29%
+     - 2.34%
    * - slow_cold
-     - 14.37 uA
-     - 19.43 uA (-2.9%)
-     - 28.21 uA
-     - 17
-     - 2.23%
+     - 14.04 uA
+     - 19.10 uA (-4.5%)
+     - 27.94 uA
+     - 18
+     - 2.31%
    * - fast_hot
-     - 14.68 uA
-     - 20.25 uA (+1.3%)
-     - 30.12 uA
-     - 15
-     - 2.26%
+     - 14.29 uA
+     - 19.86 uA (-0.7%)
+     - 29.81 uA
+     - 16
+     - 2.38%
    * - ss_bcs_cold
-     - 18.57 uA
-     - 25.30 uA (+26.5%)
-     - 37.21 uA
-     - 4
-     - 1.85%
+     - 18.16 uA
+     - 24.92 uA (+24.6%)
+     - 36.98 uA
+     - 5
+     - 1.91%
    * - ff_wcs_hot_low
-     - 11.24 uA
-     - 15.40 uA (-23.0%)
-     - 22.65 uA
+     - 10.93 uA
+     - 15.06 uA (-24.7%)
+     - 22.34 uA
      - 27
-     - 2.81%
+     - 2.86%
 
-The largest step of any sweep is 3.1% (codes 30 to 31 at fast_hot), outside the codes that are used. make trim-range sweeps the fifteen crossings of MOS and resistor corners, and the chosen codes there run from 4 to 27 (table in doc/design_notes.rst).
+The largest step of any sweep is 3.2% (codes 30 to 31 at fast_hot), outside the codes that are used. make trim-range sweeps the fifteen crossings of MOS and resistor corners, and the chosen codes there run from 4 to 27 (table in doc/design_notes.rst).
 
 Plots
 -----
@@ -148,6 +159,6 @@ model/cobble_bias.va models the IP from temperature, supply, trim code and enabl
 Layout
 ------
 
-The core (op-amp, loop and mirror) is drawn by layout/cobble_core.tcl and measures 85.4 um by 134.8 um (11,509 um2). The mirror's nine units sit in one row (A B C D R D C B A) between dummies, in a guard ring with substrate ties. The start-up, trim ladder and power-down cells are not drawn yet. Their schematics carry estimated wire loads.
+The core (op-amp, loop and mirror) is drawn by layout/cobble_core.tcl and measures 93.65 um by 134.53 um (12,628 um2). The mirror's nine units sit in one row (A B C D R D C B A) between dummies, in a guard ring with substrate ties. The start-up, trim ladder and power-down cells are not drawn yet. Their schematics carry estimated wire loads.
 
 .. image:: layout_cobble_core.png

@@ -55,12 +55,14 @@ MNC2 is now a diode of the unit's own type (2.2 um by 5 um) run at 0.41 of the u
 
 The replica cascode stays 20 to 41 mV short of the model's V_DSsat. At fast_hot vg is 0.428 V while the unit needs 0.30 V and the cascode 0.14 V, so both cannot be saturated at once by the model's own measure. The trials showed which one matters. With MNC2 at 0.8 of the unit density (replica cascode +66 mV, units -75 mV) the box coefficient rose to 527 ppm/C at fast_hot. With MNC2 at 0.2 of the density (units +78 mV, replica cascode -92 mV) it was 40 ppm/C. The units therefore keep the margin and the replica cascode, which only has to pass the replica current, takes the shortfall. The margins bench prints the replica cascode's margin at every corner, and the stack_saturation row of the project holds the units and output cascodes above zero.
 
+The level shift described under Replica stack below the gate line later removed this trade.
+
 Trim range ran out at ff with wcs passives
 ------------------------------------------
 
-With 2.1 um ladder strips and 18.3 um fixed strips a die at ff with wcs resistors landed on code 31 and one at ss with bcs resistors on code 3, and the typical die sat on code 18. The fixed strips are now 16.65 um and the ladder strips 2.6 um. A shorter ladder strip (2.4 um, 17.05 um fixed) put ss/bcs on code 3 and failed the bound below. The ladder switches are now sized for their own segments (72, 36, 18, 9 and 4.5 um), so every switch adds the same share of its segment.
+With 2.1 um ladder strips and 18.3 um fixed strips a die at ff with wcs resistors landed on code 31 and one at ss with bcs resistors on code 3, and the typical die sat on code 18. The fixed strips are now 16.65 um and the ladder strips 2.6 um. A shorter ladder strip (2.4 um, 17.05 um fixed) put ss/bcs on code 3 and failed the bound below. The ladder switches are now sized for their own segments (72, 36, 18, 9 and 4.5 um), so every switch adds the same share of its segment. They were later made six times wider (see Trim switches tilted the temperature coefficient).
 
-The table comes from make trim-range (bench trim_range, all 32 codes at 27 C and 1.2 V with the outputs held at 0.675 V, extracted core, ladder on its schematic). The chosen codes run from 4 to 27. Three sigma of the untrimmed local spread (3.3%) moves a die by at most 1.8 codes at the low end and 1.2 codes at the high end, so every die lands on codes 2 to 29.
+The table comes from make trim-range (bench trim_range, all 32 codes at 27 C and 1.2 V with the outputs held at 0.675 V, extracted core, ladder on its schematic), run after the trim switches were widened six times. The chosen codes run from 5 to 27. Three sigma of the untrimmed local spread (3.3%) moves a die by at most 1.8 codes at the low end and 1.2 codes at the high end, so every die lands on codes 3 to 29.
 
 .. list-table::
    :header-rows: 1
@@ -70,29 +72,29 @@ The table comes from make trim-range (bench trim_range, all 32 codes at 27 C and
      - bcs passives
      - wcs passives
    * - tt
-     - 17 (2.29%)
-     - 10 (2.07%)
-     - 22 (2.49%)
+     - 17 (2.34%)
+     - 11 (2.14%)
+     - 23 (2.58%)
    * - ss
-     - 11 (2.03%)
-     - 4 (1.85%)
-     - 17 (2.23%)
+     - 12 (2.11%)
+     - 5 (1.91%)
+     - 18 (2.31%)
    * - ff
-     - 22 (2.57%)
-     - 15 (2.26%)
-     - 27 (2.81%)
+     - 22 (2.64%)
+     - 16 (2.38%)
+     - 27 (2.86%)
    * - sf
-     - 14 (2.16%)
-     - 7 (1.94%)
-     - 20 (2.37%)
+     - 15 (2.22%)
+     - 8 (2.02%)
+     - 20 (2.42%)
    * - fs
-     - 19 (2.40%)
-     - 13 (2.19%)
-     - 24 (2.61%)
+     - 20 (2.50%)
+     - 14 (2.28%)
+     - 25 (2.72%)
 
-Each cell gives the chosen code and, in parentheses, the larger step beside it. The typical die covers 14.5 to 29.0 uA from code 0 to code 31, and the largest step of the sweep is 3.1% (codes 30 to 31, ff/bcs), outside the used range.
+Each cell gives the chosen code and, in parentheses, the step at that code. The typical die covers 14.1 to 28.7 uA from code 0 to code 31, and the largest step of any sweep is 3.19% (ff/bcs, outside the used range).
 
-Trim budget, worst output: step residue 1.4% (half of 2.81% at ff/wcs, 1.15% on the typical die), drift over 0 to 110 C 1.1% (96 ppm/C, the worst box coefficient of the signoff run), half the supply span 0.3%, compliance 0.1% and 3 sigma of an output against the mean of four 0.8% (from the pair sigma of 0.45% in the match bench). That is 3.7% against the 5% row.
+Trim budget, worst output: step residue 1.4% (half of 2.86% at ff/wcs, 1.17% on the typical die), drift over 0 to 110 C 0.4% (38.5 ppm/C, the worst box coefficient of the sign-off run), half the supply span 0.1%, compliance 0.1% and 3 sigma of an output against the mean of four 1.1% (from the pair sigma of 0.63% in the match bench). That is 3.1% against the 5% row.
 
 Loop margin at ss with bcs passives
 -----------------------------------
@@ -134,10 +136,67 @@ First point of the supply sweeps
 
 The supply bench sweeps 1.08 to 1.32 V from a fresh operating point at 1.08 V. In two of the ten sweeps of the sign-off run (fast_hot at 0 C, slow_cold at 110 C) that first point stands 0.2 to 0.26% away from the line through the rest, so it is a different operating point and not the continuation. The span_pct figure includes it, so it can only read high. The cause has not been found.
 
+Outputs followed supply steps
+-----------------------------
+
+The supply-step bench (trimmed, enable and the trim pins on the stepped supply, next-stage mirrors on their own supply) moved every output by -17.9% and +18.5% on the full-range step at tt with the op-amp driving pg directly. pg sat on the gate capacitance of the sources and did not follow vdd within the loop's 1 us, so V_SG of the sources lost 28 mV when vdd fell 240 mV. Holding pg with capacitance alone would cost the phase margin (design review, T5).
+
+The op-amp now drives pg through a current. A second stage M6 (10 um by 2 um, ten times M4 in W/L) feeds the NMOS mirror MND and MNT (one to four), whose cascode MNTC on vcas sinks 10 uA from the diode MPD (10 um by 4 um, matched to the sources). V_SG of the sources is then set by the diode's current, and pg follows vdd without the loop. The compensation capacitor goes from o1 to vdd through RZ, so o1 also keeps the V_SG of M6 through an edge, and the inputs were exchanged for the new sign. RZ 20 um and a boost device half as wide (M5B 0.5 um) keep the boosted margin above 60 deg at every corner on the schematic. With only this change, 100 mV steps with 10 ns edges still gave 4.1 to 5.7% (signoff sim ... supply_step --schematic at the five corners).
+
+Leg switches at the unit sources
+--------------------------------
+
+The remaining 100 mV step error was the leg switches. They sat between unit and cascode with their gates on ena, which follows the stepped supply, so each 10 ns edge coupled through the switch's gate to drain capacitance into the unit's drain. At ss with bcs passives and 1.08 V the same switch also ran out of gate drive: with V_GS only 1 mV above V_th it dropped 110 mV and set the units' V_DS.
+
+Each switch now sits at its unit's source, with its source on vss and its gate at the full supply. The margins bench reads at most 1.7 mV across a closed switch and at least 360 mV between V_GS - V_th and V_DS at every corner. The 100 mV steps fell to 1.8 to 2.4% and the full-range step to 2.6 to 3.9% at the five corners (signoff sim ... supply_step --schematic at the five corners).
+
+Replica stack below the gate line
+---------------------------------
+
+With the replica's cascode drain on vg, the unit and the cascode could not both be saturated at ff and 110 C, where vg is 0.43 V. The replica cascode's drain is now vrep, and RUPPER (0.5 um by 128 um) over RLOWER (0.5 um by 86 um) from vrep to the replica unit's drain nr set vg 0.4 of the way up. The cascode then sees 2.5 times vg - nr, and vrep sits 94 to 119 mV above vg. The divider current returns into the replica unit, so the unit still carries the whole source current. RHEAD (1 um by 41.6 um, about 10.8 kOhm at tt) lifts the resistor source's drain by about the same amount, so MPR and MPS keep equal V_DS.
+
+The margins bench now counts every device of the replica and output stacks, the switches and the replica source included. The least margin is 34.5 mV (output cascode, slow_cold and ss_bcs_cold, 1.08 V, outputs at 0.55 V), the replica cascode keeps 54 to 61 mV, and the stack_saturation row holds 20 mV.
+
+Brown-out overshoot
+-------------------
+
+After 10 us at 0.7 or 0.5 V and a return in 100 ns, the outputs overshoot by 20 to 83% on the schematic (83% at ss_bcs_cold, 56% at tt, 20% at ff_wcs_hot_low) and by 28 to 95% on the extracted core in the sign-off run, against the project's 20% row. The waveforms at ss_bcs_cold show the cause. In the dip the sources fall into triode, vr drops 170 mV below vg, and the op-amp integrates. o1 ends 60 mV further below vdd than in regulation (vdd - o1 from 0.49 to 0.55 V), and the outputs sit at 9.7 uA. When vdd returns, M6 carries about twice its current until the compensation capacitor has been recharged, and the outputs follow, because the sources mirror MPD.
+
+The attempts, all at the five corners on the schematic unless named:
+
+#. Diode drive alone, before the switches moved: 114% at tt.
+#. Start-up injectors on vg and nbias taken off: no change, the injectors do not fire in a dip.
+#. RZ and CC changed: 92 to 106% at tt.
+#. MPD twice as wide: worse.
+#. MNT and MNTC smaller: 47 to 66%.
+#. A current limit in series with M6 (MLIM, gate on the op-amp output, 4 um long), which passes at most a fixed multiple of the current that MPD asks for. At 3.6 um wide it held the brown-out to 1.8 to 15.5% with the steps met. At 110 C, though, it limited in regulation. The box coefficient at fast_hot and ff_wcs_hot_low rose to 263 to 299 ppm/C at 3.2 um, 185 to 221 ppm/C at 3.6 um and 152 to 189 ppm/C at 4 um, one mismatch sample read 84% off, start-up took 13.6 to 17.2 us at ff_wcs_hot_low and the wake-up peak reached 33% there. At 4.8 um it stopped limiting at ss_bcs_cold (28.7%). It was taken out.
+
+The row stays on signoff/pending with the figures of the sign-off run. A hold of o1 during a dip, from a detector that treats the loss of regulation like a power-down, is the next thing to try.
+
+Trim switches tilted the temperature coefficient
+------------------------------------------------
+
+With the new stack the box coefficient was 15 to 28 ppm/C at four corners and 60 to 76 ppm/C at ff_wcs_hot_low (signoff sim ... trimmed --schematic --samples 0 at the five corners), where the code is 27 and most ladder switches are closed. Each switch was sized at 2% of its own segment, and an NMOS in triode loses about 0.3% of its conductance per kelvin, so at high codes the switches added about 40 ppm/C to the resistor. Three times wider switches gave 50.1 ppm/C, and six times wider (432 um down to 27 um) 37.6 ppm/C at ff_wcs_hot_low, 1.08 V, outputs at 0.55 V (schematic, no mismatch).
+
+Core loop bench settled at zero current
+---------------------------------------
+
+The core loop bench has no start-up cell. With the new op-amp its old nodesets no longer matched a working state, and at tt, slow_cold and ss_bcs_cold the operating point landed in the zero-current state (vg 0.02 V), so the post script found no unity-gain frequency. Nodesets at the slow_cold working state for o1, nz, nd, d1, tail, nt, vrep, vhead and nr, and a 10 MOhm pull on the source gates, now bring every corner to the working state without source stepping.
+
+Model row missed at code 31 at ss with bcs passives
+---------------------------------------------------
+
+In the sign-off run the model differs from the transistors by 5.15% at ss_bcs_cold, only at code 31 (37 uA outputs) at 1.08 V (1.19% at the chosen code). An operating point of the extracted netlist at that code shows the loop out of regulation at 110 C, with vr 17 mV below vg. RHEAD takes 0.18 V from the resistor source at that current, pg falls to 0.21 V, and MNT and MNTC of the op-amp's output stage are left with 126 mV and 81 mV. The same operating point without RHEAD and with MND, MNT and MNTC four times wider holds vr within 1.2 mV of vg from 27 to 110 C (probe of the extracted netlist, the devices changed in place). That change is not drawn yet, so the model row and the trim-bit fault that rests on it are on signoff/pending.
+
+Mismatch rose with the new stack
+--------------------------------
+
+The match bench's pair sigma at tt went from 0.45% to 0.63% on the extracted core (30 samples, fixed seed), so the 0.5% stretch bar is missed while the 1% row holds. The units went from 4.5 um to 4.7 um wide and the switches moved to the unit sources, neither of which should cost matching, and the cause has not been found yet.
+
 Crossings outside CI
 --------------------
 
-make crossings runs the function, trimmed, supply, margins, wake, powerdown, active, loop and startup benches at sf_hot_low (sf, 1.08 V, 110 C), sf_cold_high (sf, 1.32 V, 0 C), fs_hot_low, fs_cold_high, ss_wcs_hot_low (ss, wcs passives, 1.08 V, 110 C) and ff_bcs_cold_high (ff, bcs passives, 1.32 V, 0 C), with the typical passives where none are named. The run below is the one after the boost pulse was shortened, on the extracted core with the other cells on their schematics. The margins bench joined the target after that run and was run at the six crossings on its own, with the outputs at 0.55 V. After the wake-up mend (MOPU drawn, no vg pre-charge) the wake, startup, powerdown and active benches were run again at the six crossings (make crossings CROSSING_BENCHES="wake startup powerdown active"), and their lines below come from that run. The other benches were not run again, since the mend changes no operating point. Every run gave a value and every row was met.
+make crossings runs the function, trimmed, supply, margins, wake, powerdown, active, loop, startup and supply_step benches at sf_hot_low (sf, 1.08 V, 110 C), sf_cold_high (sf, 1.32 V, 0 C), fs_hot_low, fs_cold_high, ss_wcs_hot_low (ss, wcs passives, 1.08 V, 110 C) and ff_bcs_cold_high (ff, bcs passives, 1.32 V, 0 C), with the typical passives where none are named. The run below is the one after the op-amp's output stage, the source-side leg switches, the replica level shift and the wider trim switches went in, on the extracted core with the other cells on their schematics, without mismatch samples. Every run gave a value. Three rows are missed. The output cascode keeps only 15.4 mV at ss_wcs_hot_low with the outputs at 0.55 V (18.4 mV at 1.32 V), the 100 mV steps reach 3.16% at sf_cold_high and 3.04% at fs_cold_high, and the brown-out peak is 25 to 160%. All three are on signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -146,44 +205,53 @@ make crossings runs the function, trimmed, supply, margins, wake, powerdown, act
      - Worst at the crossings
      - Where
    * - function
-     - 0.79%
+     - 0.63%
      - ff_bcs_cold_high
    * - iout_trimmed (outputs at 0.55 and 0.8 V)
-     - 1.38%
-     - ff_bcs_cold_high, 1.08 V, 0.55 V
+     - 0.95%
+     - ff_bcs_cold_high, 1.32 V, 0.55 V
    * - iout_trimmed_high_vout (outputs at 1.0 V)
-     - 1.14%
-     - sf_hot_low, 1.32 V
-   * - tempco
-     - 96 ppm/C
-     - ff_bcs_cold_high, 1.32 V, 0.8 V
+     - 0.88%
+     - sf_hot_low, 1.08 V
+   * - tempco, tempco_50
+     - 21.0 ppm/C
+     - sf_hot_low, 1.32 V, 0.8 V
    * - supply
-     - 0.67%
-     - fs_hot_low
-   * - stack_saturation (outputs at 0.55 V)
-     - 16.5 mV (replica cascode -25 to -37 mV)
-     - ss_wcs_hot_low, 1.08 V
+     - 0.21%
+     - ss_wcs_hot_low, 0 C
+   * - stack_saturation (missed)
+     - 15.4 mV (output cascode)
+     - ss_wcs_hot_low, 1.08 V, 0.55 V
    * - wakeup
-     - 1.43 us
+     - 1.06 us
      - ss_wcs_hot_low
    * - wake_overshoot
-     - 8.42%
+     - 12.7%
      - ff_bcs_cold_high
    * - pd_supply (supply and pins)
-     - 57.9 nA
+     - 41.2 nA
      - fs_hot_low
    * - pd_output, pd_output_unpowered
-     - 0.74 nA, 0.73 nA
+     - 0.70 nA, 0.70 nA
      - fs_hot_low
    * - active
      - 38.4 uA
-     - sf_cold_high
-   * - stability
-     - 76.6 deg
      - fs_hot_low
+   * - stability
+     - 54.9 deg
+     - ff_bcs_cold_high
    * - startup
-     - 1.24 us
-     - ss_wcs_hot_low, 1 us ramp
+     - 9.07 us
+     - fs_hot_low, 1 us ramp
+   * - step_dev (missed)
+     - 3.16%
+     - sf_cold_high
+   * - fullstep_dev
+     - 6.07%
+     - fs_hot_low
+   * - brownout_peak (missed)
+     - 160%
+     - sf_cold_high
 
 Port lists changed from the architecture
 ----------------------------------------

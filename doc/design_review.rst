@@ -158,3 +158,43 @@ The first cut met every locked row at the three corners on the schematic. A revi
      - risks the next stage
      - No pre-charge of vg, so the loop's own source charges it at its final current. A weak PMOS holds the op-amp's first-stage output at vdd in power-down, so a long power-down no longer slows the next wake-up. Peak 1.5 to 4.6%, wake-up 0.84 to 1.14 us.
      - wake bench (peak_pct), project row wake_overshoot at every corner, trials in doc/design_notes.rst.
+
+Cases from the review of the signed-off design
+----------------------------------------------
+
+A review of the signed-off design read the netlists, the drawn core and the waveforms, and ran copies of the benches under conditions that no bench set. The four cases below changed the loop and the core. T5 is the finding of the architecture review that the first case answers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A 240 mV supply step with 100 ns edges moves every output by -17.9% and +18.5% at tt, and 100 mV steps with 10 ns edges by 7.8 to 8.6%, because pg does not follow vdd within the loop's 1 us.
+     - risks the next stage on a shared supply
+     - The op-amp drives pg through a diode MPD matched to the sources, fed by an NMOS mirror from a second stage, so V_SG is set by a current. The leg switches moved to the unit sources, which took the enable's edge off the unit drains.
+     - supply_step bench at every corner, rows step_dev (3%) and fullstep_dev (8%). Loop, wake and start-up benches at every corner.
+   * - S2
+     - After 10 us at 0.7 or 0.5 V the outputs overshoot once the supply returns.
+     - risks the next stage after a brown-out
+     - Not met. Six attempts are recorded in doc/design_notes.rst (Brown-out overshoot). A current limit in the output stage met the row but broke the temperature coefficient at 110 C and was taken out.
+     - supply_step bench, row brownout_peak, listed on signoff/pending with the figure of the sign-off run.
+   * - S3
+     - At ss with bcs passives and 1.08 V the thick-oxide leg switch between unit and cascode has V_GS 1 mV above V_th and drops 110 mV, so the supply sets the units' V_DS.
+     - risks iout_trimmed and supply
+     - The switch sits at the unit's source with its gate at the full supply. It drops at most 1.7 mV.
+     - margins bench prints every switch's V_DS and its margin V_GS - V_th - V_DS. stack_saturation row.
+   * - S4
+     - The replica cascode is 20 to 41 mV short of saturation at every corner, and the box coefficient rose to 96 ppm/C at fast_hot.
+     - risks tempco
+     - A resistive level shift from the replica cascode's drain to the replica unit's drain sets vg below the cascode's drain, and RHEAD keeps the resistor source's V_DS equal. The trim switches were widened six times, because at high codes their on-resistance tilted the coefficient.
+     - stack_saturation row at 20 mV over the units, cascodes, replica cascode, replica source and switches. Row tempco_50 (50 ppm/C) on the extracted core at every corner.
+   * - T5
+     - Holding pg with capacitance costs the loop: about 5 pF for a 5% full-range figure takes the margin to about 43 deg.
+     - breaks stability or wakeup
+     - No capacitance on pg, vcas or nbias. The low-impedance drive of S1 holds pg, and the loop was checked again with it.
+     - loop bench and the stability_core row of signoff/cobble_core.toml, tail normal and boosted. supply_step, wake and startup benches at every corner.

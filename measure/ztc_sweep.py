@@ -117,7 +117,7 @@ def markdown_table(results):
     lines += ["| " + " | ".join(row) + " |" for row in table_rows(results)]
     note = (
         "This table is written by `make ztc` from the schematic-level device sweep of one sg13_lv_nmos unit "
-        "(model cards of the kit, W = 4.5 um, L = 5 um). V_ZTC and I_ZTC are taken at V_DS = 0.3 V. "
+        "(model cards of the kit, W = 4.7 um, L = 5 um). V_ZTC and I_ZTC are taken at V_DS = 0.3 V. "
         "The other columns belong to the diode-connected unit, with V_G, gm/I and k at 27 C and dV_G/dT "
         "fitted from 0 to 110 C. The flat current is where dV_G/dT / V_G equals the rppd tc1 of "
         f"{RPPD_TC1 * 1e6:+g} ppm/K, which makes V_G/R flat to first order."

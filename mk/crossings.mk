@@ -1,5 +1,5 @@
 CROSSINGS := sf_hot_low,sf_cold_high,fs_hot_low,fs_cold_high,ss_wcs_hot_low,ff_bcs_cold_high
-CROSSING_BENCHES := function trimmed supply margins wake powerdown active loop startup
+CROSSING_BENCHES := function trimmed supply margins wake powerdown active loop startup supply_step
 
 # short benches at the crossings outside CI; the log keeps failures too
 .PHONY: crossings

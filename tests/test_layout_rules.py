@@ -1,6 +1,5 @@
 import math
 import random
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -8,8 +7,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from measure_cli import parse_figures
+
 ROOT = Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"^(\S+) = (\S+)$")
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -34,12 +34,7 @@ def write_gds(path, shapes, cell="top"):
 def layout_rules(path, *arguments):
     command = [sys.executable, "-m", "measure.layout_rules", str(path), *arguments]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        assert match, f"unexpected output line {line!r}"
-        figures[match[1]] = float(match[2])
-    return result.returncode, figures, result.stderr
+    return result.returncode, parse_figures(result.stdout), result.stderr
 
 
 # substrate tie with its Activ at (0, 0) to (1, 1)

@@ -1,18 +1,15 @@
-import os
-import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
+from measure_cli import run_measure
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 FINAL = 20e-6
 OUTPUTS = ["i0", "i1", "i2", "i3"]
-FIGURE = re.compile(r"^(\S+) = (\S+)$")
 
 
 def write_table(path, columns):
@@ -24,17 +21,7 @@ def write_table(path, columns):
 
 
 def settle(folder, *arguments):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    result = subprocess.run(
-        [sys.executable, "-m", "measure.settle", "--dir", str(folder), *arguments],
-        cwd=ROOT, env=environment, capture_output=True, text=True,
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        assert match, f"unexpected output line {line!r}"
-        figures[match[1]] = float(match[2])
-    return result.returncode, figures, result.stderr
+    return run_measure("measure.settle", "--dir", str(folder), *arguments)
 
 
 def enable(time, rises, falls=()):

@@ -1,15 +1,12 @@
-import os
-import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from measure_cli import run_measure
+
 ROOT = Path(__file__).resolve().parents[1]
 PROBES = ["i(vam0)", "i(vam1)", "i(vam2)", "i(vam3)"]
-FIGURE = re.compile(r"^(\S+) = (\S+)$")
 
 # the bench's profile: four 100 mV edges, two full-range edges, dips to 0.7 and 0.5 V
 STEPS = [(10e-6, 15e-6), (15e-6, 20e-6), (28e-6, 33e-6), (33e-6, 38e-6)]
@@ -99,17 +96,7 @@ def step_table(path, amplitudes, taus=None, vdd=1.2, low_level=-0.7, recover_at=
 
 
 def measure(folder, *arguments):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    result = subprocess.run(
-        [sys.executable, "-m", "measure.supply_step", "--dir", str(folder), *arguments],
-        cwd=ROOT, env=environment, capture_output=True, text=True,
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        assert match, f"unexpected output line {line!r}"
-        figures[match[1]] = float(match[2])
-    return result.returncode, figures, result.stderr
+    return run_measure("measure.supply_step", "--dir", str(folder), *arguments)
 
 
 def settle_us(amplitude, tau):

@@ -10,6 +10,7 @@ import pytest
 from scipy.optimize import brentq
 
 from measure.tian import loop_gain
+from measure_cli import run_measure
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -65,18 +66,8 @@ def write_loop(folder, forward, output, load, frequency=FREQUENCY):
 
 
 def tian(folder, *arguments, voltage="loop_v.txt", current="loop_i.txt"):
-    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    result = subprocess.run(
-        [sys.executable, "-m", "measure.tian", "--dir", str(folder),
-         "--voltage-run", voltage, "--current-run", current, *arguments],
-        cwd=ROOT, env=environment, capture_output=True, text=True,
-    )
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        assert match, f"unexpected output line {line!r}"
-        figures[match[1]] = float(match[2])
-    return result.returncode, figures, result.stderr
+    return run_measure("measure.tian", "--dir", str(folder), "--voltage-run", voltage, "--current-run", current,
+                       *arguments)
 
 
 def three_pole_margins(dc_gain, poles):

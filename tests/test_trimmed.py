@@ -1,5 +1,4 @@
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -7,10 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from measure_cli import parse_figures
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 TEMPERATURES = np.arange(0, 111, 10)
-FIGURE = re.compile(r"^(\S+) = (\S+)$")
 
 
 def write_trimmed(folder, currents, temperatures=TEMPERATURES, names=("i0", "i1", "i2", "i3")):
@@ -28,12 +28,7 @@ def trimmed(folder, *arguments, use_environment=False):
     else:
         command += ["--dir", str(folder)]
     result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        assert match, f"unexpected output line {line!r}"
-        figures[match[1]] = float(match[2])
-    return result.returncode, figures, result.stderr
+    return result.returncode, parse_figures(result.stdout), result.stderr
 
 
 def linear(offset, slope):

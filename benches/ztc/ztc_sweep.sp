@@ -4,11 +4,11 @@ ztc sweep of the sg13_lv_nmos unit, corner @CORNER@
 * unit at fixed drain voltage
 vgs g 0 0.5
 vds d 0 0.3
-xfixed d g 0 0 sg13_lv_nmos w=4.5u l=5u ng=1 m=1
+xfixed d g 0 0 sg13_lv_nmos w=4.7u l=5u ng=1 m=1
 
 * diode-connected unit, current read in the zero-volt source
 vdiode g dd 0
-xdiode dd g 0 0 sg13_lv_nmos w=4.5u l=5u ng=1 m=1
+xdiode dd g 0 0 sg13_lv_nmos w=4.7u l=5u ng=1 m=1
 
 .control
 set num_threads=1

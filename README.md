@@ -26,10 +26,10 @@ The current comes from zero-temperature-coefficient (ZTC) biasing. An op-amp hol
 | cell | view | contents |
 |---|---|---|
 | cobble_bias | SPICE, spice/cobble_bias.spice | cobble_core, startup, trim_ladder, powerdown |
-| cobble_core | SPICE, spice/cobble_core.spice, and layout, layout/cobble_core.tcl | ztc_opamp, ztc_loop, ztc_mirror, drawn as one cell of 12,680 um2 |
-| ztc_opamp | xschem | NMOS pair in weak inversion (0.25 uA a side, 0.75 uA while boosted), PMOS mirror load, PMOS second stage with a sink biased from the buffered enable, 3 pF cap_cmim Miller capacitor with an rppd zero resistor, a weak PMOS that holds the first-stage output at vdd in power-down |
-| ztc_loop | xschem | matched PMOS sources for the replica and the resistor, eight fixed rppd strips, a cascode bias that follows vg, op-amp bias branch |
-| ztc_mirror | xschem | nine equal units (W 4.5 um, L 5 um) with weak-inversion cascodes and thick-oxide leg switches, replica in the middle |
+| cobble_core | SPICE, spice/cobble_core.spice, and layout, layout/cobble_core.tcl | ztc_opamp, ztc_loop, ztc_mirror, drawn as one cell of 12,628 um2 |
+| ztc_opamp | xschem | NMOS pair in weak inversion (0.25 uA a side, 0.5 uA more while boosted), PMOS mirror load, PMOS second stage into an NMOS mirror that sinks 10 uA from a diode matched to the sources, so pg follows vdd; 3 pF cap_cmim from the first-stage output to vdd with an rppd zero resistor |
+| ztc_loop | xschem | matched PMOS sources for the replica and the resistor, eight fixed rppd strips, a head resistor that matches the sources' V_DS, a cascode bias that follows vg, op-amp bias branch |
+| ztc_mirror | xschem | nine equal units (W 4.7 um, L 5 um) with weak-inversion cascodes and thick-oxide leg switches at the unit sources, replica in the middle with a resistive level shift that keeps its cascode saturated |
 | trim_ladder | xschem, typed out by cells/trim_ladder_sch.py | 31 equal rppd strips in binary segments, each shorted by an NMOS switch sized for its segment and gated by the buffered enable |
 | startup | xschem | weak pull-up, injectors into pg, vg and nbias, released by vr |
 | powerdown | xschem | enable buffer (the only load on the en pin), one-shot pre-charge of vcas and nbias, boost timer, power-down switches |
@@ -49,28 +49,33 @@ The figures below come from the run `signoff run signoff/cobble_bias.toml` on th
 
 | row | limit | worst | where | view |
 |---|---|---|---|---|
-| function (supply ramp, enable, trimmed code) | at most 5% | 1.37% | ff_wcs_hot_low | extracted core |
-| output current after trim, 0 to 110 C, outputs at 0.55 and 0.8 V | at most 5% | 2.03% | ff_wcs_hot_low, 1.32 V, 0.8 V | extracted core |
-| the same, each mismatch sample trimmed on its own | at most 5% | 2.39% | tt sample 29, 1.32 V, 0.8 V | extracted core |
-| the same, outputs at 1.0 V (own row) | at most 5% | 2.21% | ff_wcs_hot_low, 1.32 V | extracted core |
-| temperature coefficient, box method | at most 300 ppm/C (stretch 120) | 96 ppm/C | fast_hot, 1.32 V, 0.8 V | extracted core |
-| supply sensitivity, 1.08 to 1.32 V | at most 2% | 0.61% | ff_wcs_hot_low, 110 C | extracted core |
-| output-to-output mismatch, sigma | at most 1% (stretch 0.5%) | 0.45% | tt, 30 samples | extracted core |
-| wake-up to 1% after a 10 ns enable edge | at most 2 us | 1.14 us | ff_wcs_hot_low | extracted core |
-| peak output after an enable edge, above final (own row) | at most 20% | 4.56% | ss_bcs_cold | extracted core |
-| power-down supply current, pins included | at most 300 nA | 111 nA | fast_hot (every corner run) | extracted core |
-| power-down output current | at most 5 nA | 1.49 nA | fast_hot (every corner run) | extracted core |
-| output current with the IP unpowered and en high (own row) | at most 5 nA | 1.49 nA | fast_hot | extracted core |
-| active supply current, outputs excluded | at most 72 uA | 34.5 uA (35.7 uA at fast_hot) | tt | extracted core |
-| loop phase margin, tail normal and boosted | at least 45 deg | 69.1 deg | ss_bcs_cold | extracted core |
-| start-up after 1 us and 100 us supply ramps | at most 10 us | 0.84 us | slow_cold, 1 us ramp | extracted core |
-| least V_DS - V_DSsat of the units and output cascodes, outputs at 0.55 V (own row) | at least 0 mV | 16.3 mV | fast_hot, 1.08 V | schematic core |
-| Verilog-A model against the whole circuit, 0 to 110 C, both supplies, chosen code and codes 0 and 31 | at most 2% | 0.92% | ss_bcs_cold | model against extracted core |
+| function (supply ramp, enable, trimmed code) | at most 5% | 0.82% | ff_wcs_hot_low | extracted core |
+| output current after trim, 0 to 110 C, outputs at 0.55 and 0.8 V | at most 5% | 1.18% | ff_wcs_hot_low, 1.32 V, 0.55 V | extracted core |
+| the same, each mismatch sample trimmed on its own | at most 5% | 2.08% | tt sample 26, 1.32 V, 0.55 V | extracted core |
+| the same, outputs at 1.0 V (own row) | at most 5% | 0.71% | tt, 1.32 V | extracted core |
+| temperature coefficient, box method | at most 300 ppm/C (stretch 120, own row 50) | 38.5 ppm/C | ff_wcs_hot_low, 1.08 V, 0.55 V | extracted core |
+| supply sensitivity, 1.08 to 1.32 V | at most 2% | 0.21% | slow_cold, 0 C | extracted core |
+| output-to-output mismatch, sigma | at most 1% (stretch 0.5%, missed) | 0.63% | tt, 30 samples | extracted core |
+| wake-up to 1% after a 10 ns enable edge | at most 2 us | 0.82 us | ff_wcs_hot_low | extracted core |
+| peak output after an enable edge, above final (own row) | at most 20% | 7.96% | ss_bcs_cold | extracted core |
+| power-down supply current, pins included | at most 300 nA | 109 nA | fast_hot (every corner run) | extracted core |
+| power-down output current | at most 5 nA | 1.42 nA | fast_hot (every corner run) | extracted core |
+| output current with the IP unpowered and en high (own row) | at most 5 nA | 1.42 nA | fast_hot | extracted core |
+| active supply current, outputs excluded | at most 72 uA | 37.6 uA (38.4 uA at fast_hot) | tt | extracted core |
+| loop phase margin, tail normal and boosted | at least 45 deg | 55.9 deg | ss_bcs_cold | extracted core |
+| start-up after 1 us and 100 us supply ramps | at most 10 us | 7.13 us | ff_wcs_hot_low, 1 us ramp | extracted core |
+| least margin of every device in the replica and output stacks, switches included (own row) | at least 20 mV | 34.1 mV | slow_cold, 1.08 V, 0.55 V | schematic core |
+| 100 mV supply steps, 10 ns edges (own row) | at most 3% | 3.39% (missed, pending) | ss_bcs_cold | extracted core |
+| 1.08 to 1.32 V supply steps, 100 ns edges (own row) | at most 8% | 6.10% | fast_hot | extracted core |
+| output peak after 10 us at 0.7 or 0.5 V (own row) | at most 20% | 95% (missed, pending) | ss_bcs_cold | extracted core |
+| Verilog-A model against the whole circuit, 0 to 110 C, both supplies, chosen code and codes 0 and 31 | at most 2% | 5.15% (missed, pending) | ss_bcs_cold, code 31 | model against extracted core |
 | higher code gives more current, model and transistors (own row) | 1 | 1 | every corner | model against extracted core |
 
-`signoff run signoff/cobble_core.toml` passes on the core alone: zero DRC errors in the kit's deck, an LVS match, 71.1 deg of loop phase margin at ss_bcs_cold (its worst corner) on the extracted core, and the planted layout fault caught. The project's own latch-up script gives 15.3 um as the largest distance from N+ to a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. The planted circuit faults are caught: a start-up that is never released by the function row, and trim bits 3 and 4 exchanged in the ladder by the model row (11.1 to 18.3% at the five corners).
+Three rows are missed and listed on signoff/pending with their reasons, so this run ends in SIGNOFF OPEN, not SIGNOFF PASS. The model row misses only at code 31 at ss_bcs_cold, where the loop loses regulation at 1.08 V and 110 C (doc/design_notes.rst).
 
-From `make trim-range` (extracted core), the typical die covers 14.5 to 29.0 uA from code 0 to code 31 and lands on code 17, where the step is 2.3%. The fifteen crossings of MOS and resistor corners land on codes 4 to 27. Before trim, code 16 lies 1.3% below 20 uA on the typical die and 23% below to 27% above over those crossings (untrimmed, 27 C, 1.2 V). Both stretch bars are met in this run, but a 200-sample match run with seed 7 (before the wake-up mend) gives a mismatch sigma of 0.62%, above the 0.5% stretch bar. The replica's cascode stays 20 to 41 mV short of saturation at every corner, which doc/design_notes.rst explains. signoff/pending is empty. The crossings kept out of CI are run by `make crossings`, and their results are in doc/design_notes.rst.
+`signoff run signoff/cobble_core.toml` passes on the core alone: zero DRC errors in the kit's deck, an LVS match, 62.4 deg of loop phase margin at ss_bcs_cold with the tail boosted (its worst corner) on the extracted core, and the planted layout fault caught. The project's own latch-up script gives 15.4 um as the largest distance from N+ to a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. The sign-off also applies two planted circuit faults: a start-up that is never released, for the function row, and trim bits 3 and 4 exchanged in the ladder, for the model row. The second stays on signoff/pending while the model row itself is missed.
+
+From `make trim-range` (extracted core), the typical die covers 14.1 to 28.7 uA from code 0 to code 31 and lands on code 17, where the step is 2.3%. The fifteen crossings of MOS and resistor corners land on codes 5 to 27. Before trim, code 16 lies 3.0% below 20 uA on the typical die and 25% below to 25% above over those crossings (untrimmed, 27 C, 1.2 V). The mismatch stretch bar is missed (0.63% against 0.5%). `make crossings` misses three rows at the crossings kept out of CI (stack_saturation, step_dev and brownout_peak), and they are on signoff/pending. The results of both runs are in doc/design_notes.rst.
 
 ![Layout of cobble_core](doc/layout_cobble_core.png)
 
@@ -78,13 +83,13 @@ From `make trim-range` (extracted core), the typical die covers 14.5 to 29.0 uA 
 
 <!-- ztc table: written by make ztc -->
 
-This table is written by `make ztc` from the schematic-level device sweep of one sg13_lv_nmos unit (model cards of the kit, W = 4.5 um, L = 5 um). V_ZTC and I_ZTC are taken at V_DS = 0.3 V. The other columns belong to the diode-connected unit, with V_G, gm/I and k at 27 C and dV_G/dT fitted from 0 to 110 C. The flat current is where dV_G/dT / V_G equals the rppd tc1 of +170 ppm/K, which makes V_G/R flat to first order.
+This table is written by `make ztc` from the schematic-level device sweep of one sg13_lv_nmos unit (model cards of the kit, W = 4.7 um, L = 5 um). V_ZTC and I_ZTC are taken at V_DS = 0.3 V. The other columns belong to the diode-connected unit, with V_G, gm/I and k at 27 C and dV_G/dT fitted from 0 to 110 C. The flat current is where dV_G/dT / V_G equals the rppd tc1 of +170 ppm/K, which makes V_G/R flat to first order.
 
 | Corner | V_ZTC (V) | I_ZTC (uA) | V_G at 10 uA (V) | gm/I (1/V) | k | dV_G/dT (ppm/K) | Flat current (uA) |
 |:---|---:|---:|---:|---:|---:|---:|---:|
-| tt | 0.429 | 8.03 | 0.452 | 7.71 | 1.40 | +181 | 9.9 |
-| ss | 0.464 | 7.85 | 0.490 | 7.59 | 1.37 | +185 | 9.8 |
-| ff | 0.394 | 8.21 | 0.416 | 7.84 | 1.44 | +176 | 9.9 |
+| tt | 0.428 | 8.38 | 0.446 | 7.86 | 1.40 | +142 | 10.3 |
+| ss | 0.463 | 8.19 | 0.483 | 7.74 | 1.36 | +149 | 10.3 |
+| ff | 0.394 | 8.57 | 0.410 | 8.00 | 1.44 | +134 | 10.4 |
 
 <!-- end of ztc table -->
 

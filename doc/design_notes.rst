@@ -157,6 +157,11 @@ With the replica's cascode drain on vg, the unit and the cascode could not both 
 
 The margins bench now counts every device of the replica and output stacks, the switches and the replica source included. The least margin is 34.5 mV (output cascode, slow_cold and ss_bcs_cold, 1.08 V, outputs at 0.55 V), the replica cascode keeps 54 to 61 mV, and the stack_saturation row holds 20 mV.
 
+Waveforms through the steps and dips
+------------------------------------
+
+The sign-off run's supply_step deck at ss_bcs_cold (extracted core) was run again with pg, vg, vr, vcas, nbias and o1 saved. pg moves with vdd one for one on every step, and o1 follows through the compensation capacitor, so the sources keep their V_SG. vg, vcas and nbias hold within a few millivolts. What remains of the 100 mV steps is a spike on each 10 ns edge, -3.1% on the falling and +3.4% on the rising edges, which is back within 1% in about 50 ns. It comes from the edge itself and not from the loop, and the drawn core adds about 1% to it against the schematic. In the dip to 0.7 V the outputs fall to 9.7 uA with vg held at 0.44 V, pg at 0.06 V and o1 at 0.14 V. In the dip to 0.5 V every node collapses and the outputs stop. The returns peak at 39 uA and 32 uA and settle within about 0.3 us. The worst crossing for the brown-out (sf_cold_high, 160%) was not plotted.
+
 Brown-out overshoot
 -------------------
 

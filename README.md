@@ -73,7 +73,7 @@ The figures below come from the run `signoff run signoff/cobble_bias.toml` on th
 
 Three rows are missed and listed on signoff/pending with their reasons, so this run ends in SIGNOFF OPEN, not SIGNOFF PASS. The model row misses only at code 31 at ss_bcs_cold, where the loop loses regulation at 1.08 V and 110 C (doc/design_notes.rst).
 
-`signoff run signoff/cobble_core.toml` passes on the core alone: zero DRC errors in the kit's deck, an LVS match, 62.4 deg of loop phase margin at ss_bcs_cold with the tail boosted (its worst corner) on the extracted core, and the planted layout fault caught. The project's own latch-up script gives 15.4 um as the largest distance from N+ to a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. The sign-off also applies two planted circuit faults: a start-up that is never released, for the function row, and trim bits 3 and 4 exchanged in the ladder, for the model row. The second stays on signoff/pending while the model row itself is missed.
+`signoff run signoff/cobble_core.toml` passes on the core alone: zero DRC errors in the kit's deck, an LVS match, 62.4 deg of loop phase margin at ss_bcs_cold with the tail boosted (its worst corner) on the extracted core, and the planted layout fault caught. The project's own latch-up script gives 15.4 um as the largest distance from N+ to a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. The sign-off also applies two planted circuit faults: a start-up that is never released, for the function row, and trim bits 3 and 4 exchanged in the ladder, for the model row. The first is caught. The second stays on signoff/pending while the model row itself is missed.
 
 From `make trim-range` (extracted core), the typical die covers 14.1 to 28.7 uA from code 0 to code 31 and lands on code 17, where the step is 2.3%. The fifteen crossings of MOS and resistor corners land on codes 5 to 27. Before trim, code 16 lies 3.0% below 20 uA on the typical die and 25% below to 25% above over those crossings (untrimmed, 27 C, 1.2 V). The mismatch stretch bar is missed (0.63% against 0.5%). `make crossings` misses three rows at the crossings kept out of CI (stack_saturation, step_dev and brownout_peak), and they are on signoff/pending. The results of both runs are in doc/design_notes.rst.
 

@@ -29,7 +29,7 @@ cld3 out3 0 1p
 vsup vdd 0 dc {vdd}
 
 * the core alone has no start-up circuit, so the working state is reached from a nodeset,
-* and a 55 nA pull on the source gates makes a fallback to source stepping end there too
+* and a 10 MOhm pull on the source gates makes a fallback to source stepping end there too
 * nodesets at the slow_cold state, with d1, tail, nt and vhead added: from the tt state the cold corners fell back to source stepping
 .nodeset v(vg)=0.48 v(vr)=0.48 v(vrb)=0.11 v(li)=0.38 v(lo)=0.38 v(vcas)=0.75 v(nbias)=0.41
 .nodeset v(xcore.xamp_o1)=0.6 v(xcore.xamp_nz)=0.6 v(xcore.xamp_d1)=0.6 v(xcore.xamp_nd)=0.44

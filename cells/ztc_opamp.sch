@@ -6,7 +6,7 @@ S {}
 E {}
 T {out rises with inp: o1 rises with inp, so M6 and the NMOS mirror carry less and the diode MPD lets out rise} 0 -300 0 0 0.25 0.25 {}
 T {out is the gate of the diode MPD, so the sources' V_SG is set by a current and out follows vdd by itself} 0 -275 0 0 0.25 0.25 {}
-T {boost high adds M5B to the tail (0.5 uA to 1.5 uA)} 0 -250 0 0 0.25 0.25 {}
+T {boost high adds M5B to the tail (0.5 uA to 1 uA)} 0 -250 0 0 0.25 0.25 {}
 C {iopin.sym} -200 -120 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -100 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 -80 0 0 {name=p3 lab=inp}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 270 270 0 1 {name=l21 lab=tail}
 C {lab_pin.sym} 230 300 0 0 {name=l22 lab=nbb}
 C {lab_pin.sym} 270 330 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 270 300 0 1 {name=l24 lab=vss}
-T {1 uA added while boost is high, three times the tail keeps 12 dB of gain margin boosted} 190 340 0 0 0.2 0.2 {}
+T {0.5 uA added while boost is high: twice the tail, since three times with a 2 um RZ left 42 deg boosted at tt} 190 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MSB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l25 lab=nbias}
 C {lab_pin.sym} 380 300 0 0 {name=l26 lab=boost}
@@ -84,7 +84,7 @@ C {lab_pin.sym} 870 300 0 1 {name=l64 lab=vss}
 C {sg13g2_pr/rppd.sym} 300 -150 0 0 {name=RZ w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -180 0 1 {name=l65 lab=o1}
 C {lab_pin.sym} 300 -120 0 1 {name=l66 lab=nz}
-T {short: a longer strip lets o1 lag a fast supply edge} 330 -150 0 0 0.2 0.2 {}
+T {20 um: the zero that keeps the boosted margin above 60 deg on the schematic} 330 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 450 -150 0 0 {name=CC model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 450 -180 0 1 {name=l67 lab=nz}
 C {lab_pin.sym} 450 -120 0 1 {name=l68 lab=vdd}

@@ -67,7 +67,7 @@ Power-down and wake-up
 
 With en low, the buffered enable opens the mirror's leg switches (thick-oxide NMOS), turns off every source of the loop by pulling pg to vdd, and discharges vg, vcas and nbias. The trim bits and the op-amp's sink bias are gated by the same buffered enable, and a weak PMOS holds the op-amp's first-stage output at vdd, so the state after any power-down time is the same.
 
-A rising enable edge releases the loop and starts two one-shots. The first pre-charges vcas and nbias for about 300 ns. The second boosts the op-amp's tail to three times its current for about 0.5 to 1 us, for speed. The start-up cell pulls pg down until the resistor branch conducts. The loop's own source charges vg at its final current, so the outputs rise with at most a few percent of overshoot and settle within 1% in about 1 us.
+A rising enable edge releases the loop and starts two one-shots. The first pre-charges vcas and nbias for about 300 ns. The second boosts the op-amp's tail to twice its current for about 0.5 to 1 us, for speed. The start-up cell pulls pg down until the resistor branch conducts. The loop's own source charges vg at its final current, so the outputs rise with at most a few percent of overshoot and settle within 1% in about 1 us.
 
 Supply steps and brown-outs
 ---------------------------

@@ -30,10 +30,10 @@ vsup vdd 0 dc {vdd}
 
 * the core alone has no start-up circuit, so the working state is reached from a nodeset,
 * and a 10 MOhm pull on the source gates makes a fallback to source stepping end there too
-* nodesets at the slow_cold state, with d1, tail, nt and vhead added: from the tt state the cold corners fell back to source stepping
+* nodesets at the slow_cold state, with d1, tail and vhead added: from the tt state the cold corners fell back to source stepping
 .nodeset v(vg)=0.48 v(vr)=0.48 v(vrb)=0.11 v(li)=0.38 v(lo)=0.38 v(vcas)=0.75 v(nbias)=0.41
 .nodeset v(xcore.xamp_o1)=0.6 v(xcore.xamp_nz)=0.6 v(xcore.xamp_d1)=0.6 v(xcore.xamp_nd)=0.44
-.nodeset v(xcore.xamp_tail)=0.28 v(xcore.xamp_nt)=0.25
+.nodeset v(xcore.xamp_tail)=0.28
 .nodeset v(xcore.vrep)=0.58 v(xcore.xloop_vhead)=0.6 v(xcore.xloop_vx)=0.41 v(xcore.xmirror_nr)=0.41
 rkick li 0 10meg
 .nodeset v(out0)=0.6 v(out1)=0.6 v(out2)=0.6 v(out3)=0.6

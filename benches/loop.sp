@@ -27,26 +27,15 @@ option method=gear reltol=1e-4 chgtol=1e-16 trtol=1
 set wr_singlescale
 set wr_vecnames
 
-* tail at its normal current
-alter vinj acmag=1
-alter iinj acmag=0
-ac dec 20 100 1g
-wrdata normal_v.txt v(lo) v(li) i(vinj)
-alter vinj acmag=0
-alter iinj acmag=1
-ac dec 20 100 1g
-wrdata normal_i.txt v(lo) v(li) i(vinj)
-
-* tail boosted
-alter vboost dc=$vcorner
-alter vinj acmag=1
-alter iinj acmag=0
-ac dec 20 100 1g
-wrdata boost_v.txt v(lo) v(li) i(vinj)
-alter vinj acmag=0
-alter iinj acmag=1
-ac dec 20 100 1g
-wrdata boost_i.txt v(lo) v(li) i(vinj)
+* tail at its normal current and boosted, at the chosen code and at both ends of the trim range
+set loop_run = chosen
+.include common/loop_states.inc
+foreach end_code 0 31
+  let code = $end_code
+  .include common/code_levels.inc
+  set loop_run = code$end_code
+  .include common/loop_states.inc
+end
 .endc
 
 .end

@@ -5,7 +5,7 @@ cobble-bias saturation margins of the core on its schematic, outputs held at vou
 .include ../build/cells/cobble_core.spice
 .include common/dut.inc
 xloop vdd 0 pg vrep vr vrb vcas nbias ztc_loop
-xamp vdd 0 vg vr pg nbias boost ena vcas ztc_opamp
+xamp vdd 0 vg vr pg nbias boost ena ztc_opamp
 xmirror 0 vg vrep vcas ena pin0 pin1 pin2 pin3 ztc_mirror
 xtrim vrb 0 trim0 trim1 trim2 trim3 trim4 vdd ena trim_ladder
 xstart vdd 0 pg vr vg nbias ena startup
@@ -31,7 +31,54 @@ alter rfx0=10
 alter rfx1=10
 alter rfx2=10
 alter rfx3=10
-.include common/margins.inc
+.include common/margin_names.inc
+save all
+
+* worst margins at the chosen code, code 0 and code 31, each at 0 and 110 C, and the largest loop error of each
+setplot const
+let worst = 1e6 + vector(36)*0
+let loop_error = vector(3)*0
+let margin_row = 0
+.include common/margins_case.inc
+let vout0 = v(out0)
+let vout1 = v(out1)
+let vout2 = v(out2)
+let vout3 = v(out3)
+echo "vout0 = $&vout0"
+echo "vout1 = $&vout1"
+echo "vout2 = $&vout2"
+echo "vout3 = $&vout3"
+let replica_shift_mv = 1000*(v(vrep) - v(vg))
+echo "replica_shift_mv = $&replica_shift_mv"
+foreach code_row 1 2
+  setplot const
+  let margin_row = $code_row
+  let code = 31*(margin_row - 1)
+  .include common/code_levels.inc
+  .include common/margins_case.inc
+end
+
+* chosen code: every device of the replica, output and op-amp output stacks
+let slot = 0
+foreach name $margin_names
+  let value = worst[slot]
+  echo "margin_$name = $&value"
+  let value = worst[12 + slot]
+  echo "code0_margin_$name = $&value"
+  let value = worst[24 + slot]
+  echo "code31_margin_$name = $&value"
+  let slot = slot + 1
+end
+let stackmin = vecmin(worst[0,11])
+echo "stack_min_mv = $&stackmin"
+let stackmin = vecmin(worst[12,23])
+echo "code0_stack_min_mv = $&stackmin"
+let stackmin = vecmin(worst[24,35])
+echo "code31_stack_min_mv = $&stackmin"
+let value = loop_error[0]
+echo "chosen_loop_error_mv = $&value"
+let value = max(loop_error[1], loop_error[2])
+echo "loop_error_mv = $&value"
 .endc
 
 .end

@@ -16,13 +16,13 @@ C {iopin.sym} -200 -40 0 0 {name=p5 lab=vr}
 C {iopin.sym} -200 -20 0 0 {name=p6 lab=vrb}
 C {iopin.sym} -200 0 0 0 {name=p7 lab=vcas}
 C {iopin.sym} -200 20 0 0 {name=p8 lab=nbias}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPR l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPR l=4u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=vrep}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pg}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {replica source} -40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 0 0 0 {name=MPS l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica source, 20 um so that it stays near saturation at code 31, 1.08 V, 110 C} -40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 0 0 0 {name=MPS l=4u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 30 0 1 {name=l5 lab=vhead}
 C {lab_pin.sym} 130 0 0 0 {name=l6 lab=pg}
 C {lab_pin.sym} 170 -30 0 1 {name=l7 lab=vdd}
@@ -53,25 +53,25 @@ C {sg13g2_pr/rppd.sym} 250 450 0 0 {name=RF8 w=1e-6 l=16.65e-6 model=rppd body=v
 C {lab_pin.sym} 250 420 0 1 {name=l23 lab=r7}
 C {lab_pin.sym} 250 480 0 1 {name=l24 lab=vrb}
 T {w = 1u strips of 16.65u, 4.4 kOhm each at tt, set with the ladder for codes 4 to 26 over the corners} 290 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MPC l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MPC l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l25 lab=vcas}
 C {lab_pin.sym} 380 0 0 0 {name=l26 lab=pg}
 C {lab_pin.sym} 420 -30 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 420 0 0 1 {name=l28 lab=vdd}
 T {2 uA, a fifth of MPR} 360 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 150 0 0 {name=MNC1 l=0.5u w=7.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 150 0 0 {name=MNC1 l=0.5u w=9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 120 0 1 {name=l29 lab=vcas}
 C {lab_pin.sym} 380 150 0 0 {name=l30 lab=vcas}
 C {lab_pin.sym} 420 180 0 1 {name=l31 lab=vx}
 C {lab_pin.sym} 420 150 0 1 {name=l32 lab=vss}
-T {cascode density at 2 uA} 440 150 0 0 0.2 0.2 {}
+T {a little below cascode density at 2 uA: splits the margin between the units at ff and 110 C and the output cascodes at ss and 110 C} 440 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 250 0 0 {name=MNC2 l=5u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 220 0 1 {name=l33 lab=vx}
 C {lab_pin.sym} 380 250 0 0 {name=l34 lab=vx}
 C {lab_pin.sym} 420 280 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 420 250 0 1 {name=l36 lab=vss}
 T {unit-type diode at 0.4 of the unit density} 440 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPB l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPB l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 1 {name=l37 lab=nbias}
 C {lab_pin.sym} 580 0 0 0 {name=l38 lab=pg}
 C {lab_pin.sym} 620 -30 0 1 {name=l39 lab=vdd}

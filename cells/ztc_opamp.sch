@@ -15,7 +15,6 @@ C {opin.sym} -200 -40 0 0 {name=p5 lab=out}
 C {ipin.sym} -200 -20 0 0 {name=p6 lab=nbias}
 C {ipin.sym} -200 0 0 0 {name=p7 lab=boost}
 C {ipin.sym} -200 20 0 0 {name=p8 lab=en}
-C {ipin.sym} -200 40 0 0 {name=p9 lab=vcas}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=M1 l=2u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=l1 lab=d1}
 C {lab_pin.sym} -20 150 0 0 {name=l2 lab=inn}
@@ -27,13 +26,13 @@ C {lab_pin.sym} 170 120 0 1 {name=l5 lab=o1}
 C {lab_pin.sym} 130 150 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 170 180 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 170 150 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M3 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M3 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l9 lab=d1}
 C {lab_pin.sym} -20 0 0 0 {name=l10 lab=d1}
 C {lab_pin.sym} 20 -30 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l12 lab=vdd}
-T {strong inversion, low gm keeps the load's offset small} -60 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 0 0 0 {name=M4 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {strong inversion, low gm keeps the load's offset small; 2 um wide so that a large tail cannot crush the pair into a high-current state} -60 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 0 0 0 {name=M4 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 30 0 1 {name=l13 lab=o1}
 C {lab_pin.sym} 130 0 0 0 {name=l14 lab=d1}
 C {lab_pin.sym} 170 -30 0 1 {name=l15 lab=vdd}
@@ -81,21 +80,21 @@ C {lab_pin.sym} 870 270 0 1 {name=l61 lab=enb}
 C {lab_pin.sym} 830 300 0 0 {name=l62 lab=en}
 C {lab_pin.sym} 870 330 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 870 300 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/rppd.sym} 300 -150 0 0 {name=RZ w=1e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 -150 0 0 {name=RZ w=1e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -180 0 1 {name=l65 lab=o1}
 C {lab_pin.sym} 300 -120 0 1 {name=l66 lab=nz}
-T {20 um: the zero that keeps the boosted margin above 60 deg on the schematic} 330 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 450 -150 0 0 {name=CC model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+T {30 um: with the 4.5 pF capacitor, the zero keeps the boosted margin above 60 deg on the schematic} 330 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 450 -150 0 0 {name=CC model=cap_cmim w=55e-6 l=55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 450 -180 0 1 {name=l67 lab=nz}
 C {lab_pin.sym} 450 -120 0 1 {name=l68 lab=vdd}
-T {3 pF to vdd: the dominant pole, and o1 keeps the V_SG of M6 through a supply step} 480 -150 0 0 0.2 0.2 {}
+T {4.5 pF to vdd: the dominant pole, and o1 keeps the V_SG of M6 through a supply step} 480 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MS6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -70 0 1 {name=l200 lab=s6}
 C {lab_pin.sym} 380 -100 0 0 {name=l201 lab=enb}
 C {lab_pin.sym} 420 -130 0 1 {name=l202 lab=vdd}
 C {lab_pin.sym} 420 -100 0 1 {name=l203 lab=vdd}
 T {switch, opens the second stage in power-down} 360 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M6 l=2u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M6 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l204 lab=nd}
 C {lab_pin.sym} 380 0 0 0 {name=l205 lab=o1}
 C {lab_pin.sym} 420 -30 0 1 {name=l206 lab=s6}
@@ -107,18 +106,12 @@ C {lab_pin.sym} 380 150 0 0 {name=l209 lab=nd}
 C {lab_pin.sym} 420 180 0 1 {name=l210 lab=vss}
 C {lab_pin.sym} 420 150 0 1 {name=l211 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=MNT l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 120 0 1 {name=l212 lab=nt}
+C {lab_pin.sym} 620 120 0 1 {name=l212 lab=out}
 C {lab_pin.sym} 580 150 0 0 {name=l213 lab=nd}
 C {lab_pin.sym} 620 180 0 1 {name=l214 lab=vss}
 C {lab_pin.sym} 620 150 0 1 {name=l215 lab=vss}
-T {four times MND: 10 uA into MPD, strong inversion keeps the overdrive large} 560 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 50 0 0 {name=MNTC l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 20 0 1 {name=l216 lab=out}
-C {lab_pin.sym} 580 50 0 0 {name=l217 lab=vcas}
-C {lab_pin.sym} 620 80 0 1 {name=l218 lab=nt}
-C {lab_pin.sym} 620 50 0 1 {name=l219 lab=vss}
-T {cascode on vcas: MNT no longer sees out move with vdd; small for little capacitance at out} 640 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=MPD l=4u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {four times MND: 10 uA into MPD; no cascode, so out keeps its headroom at code 31, 1.08 V and 110 C} 560 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=MPD l=4u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -70 0 1 {name=l220 lab=out}
 C {lab_pin.sym} 580 -100 0 0 {name=l221 lab=out}
 C {lab_pin.sym} 620 -130 0 1 {name=l222 lab=vdd}

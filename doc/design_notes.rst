@@ -188,10 +188,23 @@ Core loop bench settled at zero current
 
 The core loop bench has no start-up cell. With the new op-amp its old nodesets no longer matched a working state, and at tt, slow_cold and ss_bcs_cold the operating point landed in the zero-current state (vg 0.02 V), so the post script found no unity-gain frequency. Nodesets at the slow_cold working state for o1, nz, nd, d1, tail, nt, vrep, vhead and nr, and a 10 MOhm pull on the source gates, now bring every corner to the working state without source stepping.
 
-Model row missed at code 31 at ss with bcs passives
----------------------------------------------------
+Loop out of regulation at code 31 at ss with bcs passives
+--------------------------------------------------------
 
-In the sign-off run the model differs from the transistors by 5.15% at ss_bcs_cold, only at code 31 (37 uA outputs) at 1.08 V (1.19% at the chosen code). An operating point of the extracted netlist at that code shows the loop out of regulation at 110 C, with vr 17 mV below vg. RHEAD takes 0.18 V from the resistor source at that current, pg falls to 0.21 V, and MNT and MNTC of the op-amp's output stage are left with 126 mV and 81 mV. The same operating point without RHEAD and with MND, MNT and MNTC four times wider holds vr within 1.2 mV of vg from 27 to 110 C (probe of the extracted netlist, the devices changed in place). That change is not drawn yet, so the model row and the trim-bit fault that rests on it are on signoff/pending.
+In the sign-off run the model differed from the transistors by 5.15% at ss_bcs_cold, only at code 31 (37 uA outputs) at 1.08 V (1.19% at the chosen code). The margins bench, extended to read the op-amp's output stack and the cascode bias source at 0 and 110 C and at codes 0 and 31, showed the cause at ss_bcs_cold, 1.08 V, outputs at 0.55 V (schematic core). Already at the chosen code 5 the NMOS mirror MNT had -45 mV and its cascode MNTC -31 mV, because MNTC's gate on vcas held MNT's drain near 0.25 V while pg sat at 0.38 V. At code 31 and 110 C pg fell to 0.21 V, MNT and MNTC were 246 and 236 mV short, the sources MPR and MPS and the cascode bias source MPC were 128 to 139 mV short, and vr stood 19.8 mV below vg. The output cascodes kept only 15.7 mV at 110 C at the chosen code, a case that the old row missed because it read each corner at its own temperature.
+
+The trials, all at ss_bcs_cold, 1.08 V, outputs at 0.55 V on the schematic core (loop error is the largest |vr - vg| at codes 0 and 31, 0 and 110 C):
+
+#. Sources MPR, MPS and MPD 20 um wide, MPC and MPB 4 um: loop error 3.6 mV, MNT still -32 mV at the chosen code.
+#. MNTC taken out, MNT's drain on pg, sources unchanged: MNT +145 mV at the chosen code, loop error 11 mV at code 31.
+#. Both: loop error 1.7 mV, every device of the output stack above 20 mV at the chosen code. With MND and MNT 4 um long as well, 0.6 mV.
+#. Sources 40 um in one finger: the 8 um MPC then carried half of the source current instead of a fifth, so the kit's model does not scale a single finger that wide. Wide devices stay at 10 um a finger.
+
+The third trial went in, with MND and MNT at their old 2 um length. The loop bench then found a second state in the boosted operating point at every corner: vr 0.91 V, pg 0.20 V and 99 uA per output. The large loop current raises nbias and so the tail, and the 1 um loads M3 and M4 then need so much V_SG that d1 falls to the tail node. Both input devices sit in triode, o1 stays low and M6 keeps the output stage on. MNTC had limited the output stage's current before. M3 and M4 are now 2 um wide and M6 20 um, the same ratio, and the state is gone. The wider sources and the longer MND and MNT had lowered the phase margin to 24 deg boosted at ss_bcs_cold (schematic), so MND and MNT stayed at 2 um, the compensation capacitor went from 45 um to 55 um square (4.5 pF) and RZ from 20 um to 30 um. The boosted margin is then 68.6 deg at ss_bcs_cold and 77 to 90 deg at the other corners (schematic).
+
+The output cascodes at ss and 110 C came to 12 mV, since the wider MPC carries a little more than a fifth of the source current. MNC1 went from 7.2 um to 9 um, which lowers vcas and the units' V_DS and splits the margin between the output cascodes at ss and 110 C (24.9 mV) and the units at ff and 110 C (25.0 mV).
+
+The margins bench now prints, at codes 0 and 31, the same margins and the loop error, and stack_saturation reads every device of the replica and output stacks, the op-amp's output stack and MPC at the chosen code at 0 and 110 C. At the five corners, both supplies and both output voltages the least margin is 24.6 mV (output cascode, slow_cold, 1.08 V, 0.55 V) and the loop error at codes 0 and 31 at most 0.93 mV (ss_bcs_cold, 1.08 V), against the 2 mV of the project's loop_error row (signoff sim ... margins at the five corners). At code 31 the sources and the output cascodes still fall out of saturation at ss with 0.55 V outputs (-73 mV at ss_bcs_cold), but both sources lose the same V_DS and the loop keeps regulating. The model bench at ss_bcs_cold then gives 1.00% (signoff sim ... model --corner ss_bcs_cold, extracted core).
 
 Mismatch rose with the new stack
 --------------------------------

@@ -5,7 +5,7 @@ cobble-bias saturation margins of the core on its schematic, outputs held at vou
 .include ../build/cells/cobble_core.spice
 .include common/dut.inc
 xloop vdd 0 pg vrep vr vrb vcas nbias ztc_loop
-xamp vdd 0 vg vr pg nbias boost ena ztc_opamp
+xamp vdd 0 vg vr pg nbias boost ena vcas ztc_opamp
 xmirror 0 vg vrep vcas ena pin0 pin1 pin2 pin3 ztc_mirror
 xtrim vrb 0 trim0 trim1 trim2 trim3 trim4 vdd ena trim_ladder
 xstart vdd 0 pg vr vg nbias ena startup
@@ -36,7 +36,7 @@ save all
 
 * worst margins at the chosen code, code 0 and code 31, each at 0 and 110 C, and the largest loop error of each
 setplot const
-let worst = 1e6 + vector(36)*0
+let worst = 1e6 + vector(39)*0
 let loop_error = vector(3)*0
 let margin_row = 0
 .include common/margins_case.inc
@@ -63,17 +63,17 @@ let slot = 0
 foreach name $margin_names
   let value = worst[slot]
   echo "margin_$name = $&value"
-  let value = worst[12 + slot]
+  let value = worst[13 + slot]
   echo "code0_margin_$name = $&value"
-  let value = worst[24 + slot]
+  let value = worst[26 + slot]
   echo "code31_margin_$name = $&value"
   let slot = slot + 1
 end
-let stackmin = vecmin(worst[0,11])
+let stackmin = vecmin(worst[0,12])
 echo "stack_min_mv = $&stackmin"
-let stackmin = vecmin(worst[12,23])
+let stackmin = vecmin(worst[13,25])
 echo "code0_stack_min_mv = $&stackmin"
-let stackmin = vecmin(worst[24,35])
+let stackmin = vecmin(worst[26,38])
 echo "code31_stack_min_mv = $&stackmin"
 let value = loop_error[0]
 echo "chosen_loop_error_mv = $&value"

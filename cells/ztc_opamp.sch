@@ -15,6 +15,7 @@ C {opin.sym} -200 -40 0 0 {name=p5 lab=out}
 C {ipin.sym} -200 -20 0 0 {name=p6 lab=nbias}
 C {ipin.sym} -200 0 0 0 {name=p7 lab=boost}
 C {ipin.sym} -200 20 0 0 {name=p8 lab=en}
+C {ipin.sym} -200 40 0 0 {name=p9 lab=vcas}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=M1 l=2u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 120 0 1 {name=l1 lab=d1}
 C {lab_pin.sym} -20 150 0 0 {name=l2 lab=inn}
@@ -100,20 +101,26 @@ C {lab_pin.sym} 380 0 0 0 {name=l205 lab=o1}
 C {lab_pin.sym} 420 -30 0 1 {name=l206 lab=s6}
 C {lab_pin.sym} 420 0 0 1 {name=l207 lab=vdd}
 T {10 times M4 in W/L: 2.5 uA at the balanced o1, so o1 sits at d1 at every supply} 440 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 150 0 0 {name=MND l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 150 0 0 {name=MND l=2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 120 0 1 {name=l208 lab=nd}
 C {lab_pin.sym} 380 150 0 0 {name=l209 lab=nd}
 C {lab_pin.sym} 420 180 0 1 {name=l210 lab=vss}
 C {lab_pin.sym} 420 150 0 1 {name=l211 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=MNT l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 120 0 1 {name=l212 lab=out}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=MNT l=2u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 120 0 1 {name=l212 lab=nt}
 C {lab_pin.sym} 580 150 0 0 {name=l213 lab=nd}
 C {lab_pin.sym} 620 180 0 1 {name=l214 lab=vss}
 C {lab_pin.sym} 620 150 0 1 {name=l215 lab=vss}
-T {four times MND: 10 uA into MPD; no cascode, so out keeps its headroom at code 31, 1.08 V and 110 C} 560 190 0 0 0.2 0.2 {}
+T {four times MND: 10 uA into MPD, 12 um wide to keep its V_DSsat below nt at ff and 110 C} 560 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=MPD l=4u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -70 0 1 {name=l220 lab=out}
 C {lab_pin.sym} 580 -100 0 0 {name=l221 lab=out}
 C {lab_pin.sym} 620 -130 0 1 {name=l222 lab=vdd}
 C {lab_pin.sym} 620 -100 0 1 {name=l223 lab=vdd}
 T {diode matched to the sources MPR and MPS} 640 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 50 0 0 {name=MNTC l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 20 0 1 {name=l216 lab=out}
+C {lab_pin.sym} 580 50 0 0 {name=l217 lab=vcas}
+C {lab_pin.sym} 620 80 0 1 {name=l218 lab=nt}
+C {lab_pin.sym} 620 50 0 1 {name=l219 lab=vss}
+T {cascode on vcas: MNT no longer sees out move with vdd, which holds the sources through a supply step; 4 um leaves it 20 mV at ss and 0 C} 640 50 0 0 0.2 0.2 {}

@@ -12,8 +12,9 @@ set ms6_w 4;        set ms6_l 0.13
 set inv_p_w 0.6;    set inv_n_w 0.3;    set inv_l 0.13   ;# XMIEP/XMIEN, XMIBP/XMIBN
 set m5_w 0.5;       set m5_l 4
 set m5b_w 0.5;      set m5b_l 4
-set mnd_w 1;        set mnd_l 2
-set mnt_w 4;        set mnt_l 2
+set mnd_w 3;        set mnd_l 2
+set mnt_w 12;       set mnt_l 2
+set mntc_w 4;       set mntc_l 0.5
 set msb_w 0.5;      set msb_l 0.13      ;# XMSB1, XMSB2
 set mnc1_w 9;       set mnc1_l 0.5
 set mnc2_w 2.2;     set mnc2_l 5
@@ -568,7 +569,7 @@ rect nwell [expr {$core_x0 - 1.0}] [expr {$p_y - 0.4}] [expr {$p_right + 0.6}] [
 
 # channel c2
 set c2_y [expr {$ntap_y + 1.6}]
-set c2_top [channel c2 $c2_y {vdd pg ena boost out enb o1 d1 nd tail vss nbias nbb boostb vcas vx}]
+set c2_top [channel c2 $c2_y {vdd pg ena boost out enb o1 d1 nd tail vss nbias nbb nt boostb vcas vx}]
 foreach {name gate} $p_gates {
     gate_up $name c2 $gate
 }
@@ -586,6 +587,7 @@ set n_y [expr {$ptap_y + 1.9}]
 # NMOS row
 # Bias and logic devices sit at the left. The input pair A B B A with its tail starts at the
 # PMOS dummy's right edge, under MS6, M6, M4 and M3, and the output stage ends just left of it.
+# Keep MNTC's drain riser (out) away from MS6's gate riser (enb): they would overlap in c2.
 set gap_n 0.45
 set bias_devices [list \
     [list mnb sg13_lv_nmos $mnb_w $mnb_l 1] \
@@ -597,7 +599,8 @@ set bias_devices [list \
     [list msb1 sg13_lv_nmos $msb_w $msb_l 1]]
 set stage_devices [list \
     [list mnd sg13_lv_nmos $mnd_w $mnd_l 1] \
-    [list mnt sg13_lv_nmos $mnt_w $mnt_l 1]]
+    [list mnt sg13_lv_nmos $mnt_w $mnt_l 1] \
+    [list mntc sg13_lv_nmos $mntc_w $mntc_l 1]]
 set pair_half [expr {$pair_w / 2.0}]
 set pair_devices [list \
     [list m5b sg13_lv_nmos $m5b_w $m5b_l 1] \
@@ -625,7 +628,7 @@ set c3_y [expr {$n_top + 0.7}]
 set c3_top [channel c3 $c3_y {vg vr nbias nbb nd boost boostb ena vcas vx}]
 foreach {name drain source gate} {
     m1_a d1 tail vr   m2_a o1 tail vg   m2_b o1 tail vg   m1_b d1 tail vr
-    m5 tail vss nbias   m5b tail vss nbb   mnd nd vss nd   mnt out vss nd
+    m5 tail vss nbias   m5b tail vss nbb   mnd nd vss nd   mnt nt vss nd   mntc out nt vcas
     msb1 nbias nbb boost   msb2 nbb vss boostb   mibn boostb vss boost   mien enb vss ena
     mnc1 vcas vx vcas   mnc2 vx vss vx   mnb nbias vss nbias
 } {

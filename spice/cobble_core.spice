@@ -7,7 +7,7 @@
 xloop vdd vss pg vrep vr vrb vcas nbias ztc_loop
 
 * error amplifier: amp_out rises when vr > vg, so the sources carry less
-xamp vdd vss vg vr amp_out nbias boost ena ztc_opamp
+xamp vdd vss vg vr amp_out nbias boost ena vcas ztc_opamp
 
 * replica and four cascoded outputs in one common-centroid row, legs cut by the buffered enable
 xmirror vss vg vrep vcas ena iout0 iout1 iout2 iout3 ztc_mirror

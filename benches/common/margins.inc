@@ -1,6 +1,6 @@
 * saturation margins of one operating point, into the vector margin in the order of margin_names.inc
 * the PMOS devices are read as magnitudes since the sign of [vds] depends on the model
-let margin = vector(13)
+let margin = vector(14)
 
 * mirror units and output cascodes, worst of the eight each
 let margin[0] = 1e6
@@ -25,11 +25,12 @@ let margin[5] = 1000*(abs(@n.xloop.xmpr.nsg13_lv_pmos[vds]) - abs(@n.xloop.xmpr.
 let margin[6] = 1000*(abs(@n.xloop.xmps.nsg13_lv_pmos[vds]) - abs(@n.xloop.xmps.nsg13_lv_pmos[vdss]))
 let margin[7] = 1000*(abs(@n.xloop.xmpc.nsg13_lv_pmos[vds]) - abs(@n.xloop.xmpc.nsg13_lv_pmos[vdss]))
 
-* op-amp output stack: second stage, NMOS mirror, diode on pg
+* op-amp output stack: second stage, NMOS mirror and its cascode, diode on pg
 let margin[8] = 1000*(abs(@n.xamp.xm6.nsg13_lv_pmos[vds]) - abs(@n.xamp.xm6.nsg13_lv_pmos[vdss]))
 let margin[9] = 1000*(@n.xamp.xmnd.nsg13_lv_nmos[vds] - @n.xamp.xmnd.nsg13_lv_nmos[vdss])
 let margin[10] = 1000*(@n.xamp.xmnt.nsg13_lv_nmos[vds] - @n.xamp.xmnt.nsg13_lv_nmos[vdss])
-let margin[11] = 1000*(abs(@n.xamp.xmpd.nsg13_lv_pmos[vds]) - abs(@n.xamp.xmpd.nsg13_lv_pmos[vdss]))
+let margin[11] = 1000*(@n.xamp.xmntc.nsg13_lv_nmos[vds] - @n.xamp.xmntc.nsg13_lv_nmos[vdss])
+let margin[12] = 1000*(abs(@n.xamp.xmpd.nsg13_lv_pmos[vds]) - abs(@n.xamp.xmpd.nsg13_lv_pmos[vdss]))
 
 * loop error, the op-amp's input difference
-let margin[12] = 1000*(v(vr) - v(vg))
+let margin[13] = 1000*(v(vr) - v(vg))

@@ -4,10 +4,10 @@ foreach tc 0 110
   op
   .include margins.inc
   let slot = 0
-  while slot < 12
-    let cell = 12*margin_row + slot
+  while slot < 13
+    let cell = 13*margin_row + slot
     let worst[cell] = min(worst[cell], margin[slot])
     let slot = slot + 1
   end
-  let loop_error[margin_row] = max(loop_error[margin_row], abs(margin[12]))
+  let loop_error[margin_row] = max(loop_error[margin_row], abs(margin[13]))
 end

@@ -65,7 +65,7 @@ The code is searched once per die at 27 C and 1.2 V, with every output held at 0
 Power-down and wake-up
 ----------------------
 
-With en low, the buffered enable opens the mirror's leg switches (thick-oxide NMOS), turns off every source of the loop by pulling pg to vdd, and discharges vg, vcas and nbias. The trim bits and the op-amp's sink bias are gated by the same buffered enable, and a weak PMOS holds the op-amp's first-stage output at vdd, so the state after any power-down time is the same.
+With en low, the buffered enable opens the mirror's leg switches (thick-oxide NMOS), turns off every source of the loop by pulling pg to vdd, and discharges vg, vcas and nbias. The trim bits and the op-amp's second stage are gated by the same buffered enable. The op-amp's first-stage output has no DC path in power-down and drifts during a long power-down, which slows the next wake-up (see the wake-up figures below).
 
 A rising enable edge releases the loop and starts two one-shots. The first pre-charges vcas and nbias for about 300 ns. The second boosts the op-amp's tail to twice its current for about 0.5 to 1 us, for speed. The start-up cell pulls pg down until the resistor branch conducts. The loop's own source charges vg at its final current, so the outputs rise with at most a few percent of overshoot and settle within 1% in about 1 us.
 
@@ -100,33 +100,33 @@ The trim transfer comes from the model bench's block run at each corner of the s
      - Chosen code
      - Step beside it
    * - tt
-     - 14.12 uA
-     - 19.39 uA (-3.0%)
-     - 28.69 uA
+     - 14.14 uA
+     - 19.43 uA (-2.9%)
+     - 28.74 uA
      - 17
      - 2.34%
    * - slow_cold
-     - 14.04 uA
-     - 19.10 uA (-4.5%)
-     - 27.94 uA
+     - 14.06 uA
+     - 19.13 uA (-4.3%)
+     - 27.97 uA
      - 18
      - 2.31%
    * - fast_hot
-     - 14.29 uA
-     - 19.86 uA (-0.7%)
-     - 29.81 uA
+     - 14.32 uA
+     - 19.90 uA (-0.5%)
+     - 29.87 uA
      - 16
      - 2.38%
    * - ss_bcs_cold
-     - 18.16 uA
-     - 24.92 uA (+24.6%)
-     - 36.98 uA
+     - 18.19 uA
+     - 24.96 uA (+24.8%)
+     - 36.96 uA
      - 5
      - 1.91%
    * - ff_wcs_hot_low
-     - 10.93 uA
-     - 15.06 uA (-24.7%)
-     - 22.34 uA
+     - 10.95 uA
+     - 15.10 uA (-24.5%)
+     - 22.39 uA
      - 27
      - 2.86%
 
@@ -154,11 +154,11 @@ Wake-up after 1 us of power-down, normalised to the final current.
 Behavioural model
 -----------------
 
-model/cobble_bias.va models the IP from temperature, supply, trim code and enable to the four outputs and the supply current. Its equations and the block runs that give its parameters are in doc/model.rst. The model bench fits it at each corner and compares it with the whole circuit at 12 temperatures, both supplies and three codes. In the sign-off run the largest difference is 0.92% (ss_bcs_cold, model against extracted core) against the 2% of the model row, and the model and the transistors both give more current at higher codes. The model has no mismatch and a first-order wake-up, so it does not show the overshoot.
+model/cobble_bias.va models the IP from temperature, supply, trim code and enable to the four outputs and the supply current. Its equations and the block runs that give its parameters are in doc/model.rst. The model bench fits it at each corner and compares it with the whole circuit at 12 temperatures, both supplies and three codes. In the sign-off run the largest difference is 0.90% (ss_bcs_cold, model against extracted core) against the 2% of the model row, and the model and the transistors both give more current at higher codes. The model has no mismatch and a first-order wake-up, so it does not show the overshoot.
 
 Layout
 ------
 
-The core (op-amp, loop and mirror) is drawn by layout/cobble_core.tcl and measures 93.65 um by 134.53 um (12,628 um2). The mirror's nine units sit in one row (A B C D R D C B A) between dummies, in a guard ring with substrate ties. The start-up, trim ladder and power-down cells are not drawn yet. Their schematics carry estimated wire loads.
+The core (op-amp, loop and mirror) is drawn by layout/cobble_core.tcl and measures 103.65 um by 151.53 um (15,740 um2 in signoff run signoff/cobble_core.toml). The mirror's nine units sit in one row (A B C D R D C B A) between dummies, in a guard ring with substrate ties. The start-up, trim ladder and power-down cells are not drawn yet. Their schematics carry estimated wire loads.
 
 .. image:: layout_cobble_core.png

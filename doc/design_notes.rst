@@ -62,7 +62,7 @@ Trim range ran out at ff with wcs passives
 
 With 2.1 um ladder strips and 18.3 um fixed strips a die at ff with wcs resistors landed on code 31 and one at ss with bcs resistors on code 3, and the typical die sat on code 18. The fixed strips are now 16.65 um and the ladder strips 2.6 um. A shorter ladder strip (2.4 um, 17.05 um fixed) put ss/bcs on code 3 and failed the bound below. The ladder switches are now sized for their own segments (72, 36, 18, 9 and 4.5 um), so every switch adds the same share of its segment. They were later made six times wider (see Trim switches tilted the temperature coefficient).
 
-The table comes from make trim-range (bench trim_range, all 32 codes at 27 C and 1.2 V with the outputs held at 0.675 V, extracted core, ladder on its schematic), run after the trim switches were widened six times. The chosen codes run from 5 to 27. Three sigma of the untrimmed local spread (3.3%) moves a die by at most 1.8 codes at the low end and 1.2 codes at the high end, so every die lands on codes 3 to 29.
+The table comes from make trim-range (bench trim_range, all 32 codes at 27 C and 1.2 V with the outputs held at 0.675 V, extracted core, ladder on its schematic), run after the trim switches were widened six times. It was run again after the sources, the op-amp's output stage and the compensation changed (Loop out of regulation at code 31), and every code and step came out the same to 0.01%. The chosen codes run from 5 to 27. Three sigma of the untrimmed local spread (3.3%) moves a die by at most 1.8 codes at the low end and 1.2 codes at the high end, so every die lands on codes 3 to 29.
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +122,7 @@ With the loop nodes saved, the wake bench showed every enable edge overshooting.
 
 The first trial removed M19 and kept the pre-charge of vcas and nbias. The loop's own source then charges vg at its final current, and the peak fell to 1.4 to 4.2% at the five corners with the wake-up unchanged or faster, after 1 us and 20 ns of power-down. After 1 ms of power-down, though, the wake-up took 3.04 us at ff_wcs_hot_low and 1.36 us at fast_hot. The op-amp's first-stage output o1 floats while the tail is off. A falling enable edge lifts it to about 1.2 V through the compensation capacitor, and over 1 ms it leaks down to 0.96 V. At the next edge the start-up injector pulls pg down, the capacitor drags o1 further down, and M6 turns on and fights the injector, so the loop started at the op-amp's slew rate. M19 had hidden this by pumping vg directly.
 
-The op-amp now has a weak PMOS (MOPU, 0.3 um by 2 um) that holds o1 at vdd while the enable is low, so M6 is off and the compensation capacitor has the same charge after any power-down time. The wake bench now prints peak_pct, the largest output after any edge in percent above its final value, and the project row wake_overshoot holds it to 20%. At the five corners the peak is 1.5 to 4.6% and the wake-up 0.84 to 1.14 us, the 1 ms case no slower than the others (signoff sim ... wake, extracted core with MOPU drawn, other cells on their schematics).
+The op-amp now has a weak PMOS (MOPU, 0.3 um by 2 um) that holds o1 at vdd while the enable is low, so M6 is off and the compensation capacitor has the same charge after any power-down time. The wake bench now prints peak_pct, the largest output after any edge in percent above its final value, and the project row wake_overshoot holds it to 20%. At the five corners the peak is 1.5 to 4.6% and the wake-up 0.84 to 1.14 us, the 1 ms case no slower than the others (signoff sim ... wake, extracted core with MOPU drawn, other cells on their schematics). MOPU went out again with the op-amp's current-driven output stage (Outputs followed supply steps), so o1 has no DC path in power-down now.
 
 Model fit missed the supply dependence at ss with bcs passives
 --------------------------------------------------------------

@@ -198,3 +198,38 @@ A review of the signed-off design read the netlists, the drawn core and the wave
      - breaks stability or wakeup
      - No capacitance on pg, vcas or nbias. The low-impedance drive of S1 holds pg, and the loop was checked again with it.
      - loop bench and the stability_core row of signoff/cobble_core.toml, tail normal and boosted. supply_step, wake and startup benches at every corner.
+
+Cases from the review of the supply mend
+----------------------------------------
+
+A review of the supply mend ran the margins deck at ss with bcs passives at both ends of the trim range and at both ends of the temperature range, and the loop bench at codes 0 and 31. The cases below changed the loop's sources and the op-amp's output stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At ss with bcs passives, 1.08 V and 110 C, code 31 (37 uA outputs), RHEAD and the sources take so much headroom that pg falls to 0.21 V. MNT and MNTC of the op-amp's output stage are left without V_DS, vr stands 17 to 20 mV below vg and the model row reads 5.15%. At the chosen code MNT is already 45 mV and MNTC 31 mV short at that corner.
+     - breaks model, risks iout_trimmed
+     - The sources MPR, MPS and MPD are 20 um wide (MPC and MPB 4 um), which lowers their V_SG and raises pg. MND, MNT and MNTC are 3, 12 and 4 um wide, so MNT's V_DSsat stays below MNTC's source at ff and 110 C and MNTC keeps its V_DS at ss and 0 C. MNC1 went to 9 um to share the mirror's margin between units and output cascodes at 110 C.
+     - margins bench at codes 0 and 31 at 0 and 110 C, project row loop_error (2 mV) at every corner, both supplies. Model row at every corner. Trials in doc/design_notes.rst (Loop out of regulation at code 31 at ss with bcs passives).
+   * - L2
+     - stack_saturation read each corner only at its own temperature, and not the op-amp's output stack or the cascode bias source. The output cascode kept 15.7 mV at ss with bcs passives and 110 C, and MNT was short at the chosen code.
+     - false pass of stack_saturation
+     - The margins bench reads every device of the replica and output stacks, M6, MND, MNT, MNTC, MPD and MPC at 0 and 110 C at the chosen code.
+     - stack_saturation row at 20 mV at every corner, both supplies and both output voltages.
+   * - L3
+     - With the stronger sources and without the cascode on MNT, the boosted operating point of the loop bench settled in a second state with vr at 0.91 V and 99 uA per output. The tail, biased from the loop, grows with the loop current, and the 1 um loads M3 and M4 then pull d1 down to the tail, so the pair sits in triode and o1 stays low.
+     - blocks start-up and regulation
+     - M3 and M4 are 2 um wide and M6 20 um, the same ratio, so the pair keeps its drain voltage at a tail several times its normal current. MNTC limits the output stage's current as before.
+     - loop bench at the chosen code and at codes 0 and 31, tail normal and boosted, every corner. A tail bias that does not depend on the loop is not built yet.
+   * - L4
+     - The phase margin was checked only at the chosen code. The trim search and the model use codes 0 and 31, where the loop current and so the plant gain differ by up to a factor of two.
+     - risks stability
+     - The compensation capacitor is 55 um square (4.5 pF) with a 30 um RZ.
+     - loop bench at codes 0 and 31 as well, tail normal and boosted. pm_deg is the least of the six states.

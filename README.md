@@ -2,7 +2,7 @@
 
 cobble-bias is a bias-current IP for IHP SG13G2. It sinks four 20 uA currents that hold within 5% over process, a 1.08 to 1.32 V supply and 0 to 110 C after one trim, and it powers down to about 100 nA between bursts of the block it feeds.
 
-The current comes from zero-temperature-coefficient (ZTC) biasing. An op-amp holds the voltage across an rppd resistor equal to the gate voltage of a diode-connected sg13_lv NMOS replica, so the loop current is V_G / R. The replica runs at 10 uA, just above its ZTC point, where V_G rises with temperature at the resistor's own +170 ppm/K, so V_G / R is flat to first order. Four cascoded copies of the replica, placed common-centroid with it, are the outputs. A 5-bit code on pins trims R once per die. The core (op-amp, loop and mirror) is drawn in Magic and measures 85.4 um by 134.8 um (11,509 um2).
+The current comes from zero-temperature-coefficient (ZTC) biasing. An op-amp holds the voltage across an rppd resistor equal to the gate voltage of a diode-connected sg13_lv NMOS replica, so the loop current is V_G / R. The replica runs at 10 uA, just above its ZTC point, where V_G rises with temperature at the resistor's own +170 ppm/K, so V_G / R is flat to first order. Four cascoded copies of the replica, placed common-centroid with it, are the outputs. A 5-bit code on pins trims R once per die. The core (op-amp, loop and mirror) is drawn in Magic and measures 103.7 um by 151.5 um (15,740 um2 in `signoff run signoff/cobble_core.toml`).
 
 ## Block diagram
 
@@ -26,9 +26,9 @@ The current comes from zero-temperature-coefficient (ZTC) biasing. An op-amp hol
 | cell | view | contents |
 |---|---|---|
 | cobble_bias | SPICE, spice/cobble_bias.spice | cobble_core, startup, trim_ladder, powerdown |
-| cobble_core | SPICE, spice/cobble_core.spice, and layout, layout/cobble_core.tcl | ztc_opamp, ztc_loop, ztc_mirror, drawn as one cell of 12,628 um2 |
-| ztc_opamp | xschem | NMOS pair in weak inversion (0.25 uA a side, 0.5 uA more while boosted), PMOS mirror load, PMOS second stage into an NMOS mirror that sinks 10 uA from a diode matched to the sources, so pg follows vdd; 3 pF cap_cmim from the first-stage output to vdd with an rppd zero resistor |
-| ztc_loop | xschem | matched PMOS sources for the replica and the resistor, eight fixed rppd strips, a head resistor that matches the sources' V_DS, a cascode bias that follows vg, op-amp bias branch |
+| cobble_core | SPICE, spice/cobble_core.spice, and layout, layout/cobble_core.tcl | ztc_opamp, ztc_loop, ztc_mirror, drawn as one cell of 15,740 um2 |
+| ztc_opamp | xschem | NMOS pair in weak inversion (0.25 uA a side, 0.5 uA more while boosted), PMOS mirror load, PMOS second stage into a cascoded NMOS mirror that sinks 10 uA from a diode matched to the sources, so pg follows vdd; 4.5 pF cap_cmim from the first-stage output to vdd with an rppd zero resistor |
+| ztc_loop | xschem | matched PMOS sources (20 um by 4 um) for the replica and the resistor, eight fixed rppd strips, a head resistor that matches the sources' V_DS, a cascode bias that follows vg, op-amp bias branch |
 | ztc_mirror | xschem | nine equal units (W 4.7 um, L 5 um) with weak-inversion cascodes and thick-oxide leg switches at the unit sources, replica in the middle with a resistive level shift that keeps its cascode saturated |
 | trim_ladder | xschem, typed out by cells/trim_ladder_sch.py | 31 equal rppd strips in binary segments, each shorted by an NMOS switch sized for its segment and gated by the buffered enable |
 | startup | xschem | weak pull-up, injectors into pg, vg and nbias, released by vr |
@@ -49,33 +49,34 @@ The figures below come from the run `signoff run signoff/cobble_bias.toml` on th
 
 | row | limit | worst | where | view |
 |---|---|---|---|---|
-| function (supply ramp, enable, trimmed code) | at most 5% | 0.82% | ff_wcs_hot_low | extracted core |
-| output current after trim, 0 to 110 C, outputs at 0.55 and 0.8 V | at most 5% | 1.18% | ff_wcs_hot_low, 1.32 V, 0.55 V | extracted core |
-| the same, each mismatch sample trimmed on its own | at most 5% | 2.08% | tt sample 26, 1.32 V, 0.55 V | extracted core |
-| the same, outputs at 1.0 V (own row) | at most 5% | 0.71% | tt, 1.32 V | extracted core |
-| temperature coefficient, box method | at most 300 ppm/C (stretch 120, own row 50) | 38.5 ppm/C | ff_wcs_hot_low, 1.08 V, 0.55 V | extracted core |
-| supply sensitivity, 1.08 to 1.32 V | at most 2% | 0.21% | slow_cold, 0 C | extracted core |
-| output-to-output mismatch, sigma | at most 1% (stretch 0.5%, missed) | 0.63% | tt, 30 samples | extracted core |
-| wake-up to 1% after a 10 ns enable edge | at most 2 us | 0.82 us | ff_wcs_hot_low | extracted core |
-| peak output after an enable edge, above final (own row) | at most 20% | 7.96% | ss_bcs_cold | extracted core |
-| power-down supply current, pins included | at most 300 nA | 109 nA | fast_hot (every corner run) | extracted core |
+| function (supply ramp, enable, trimmed code) | at most 5% | 0.54% | tt | extracted core |
+| output current after trim, 0 to 110 C, outputs at 0.55 and 0.8 V | at most 5% | 0.90% | tt, 1.32 V, 0.55 V | extracted core |
+| the same, each mismatch sample trimmed on its own | at most 5% | 2.48% | tt sample 16, 1.08 V, 0.8 V | extracted core |
+| the same, outputs at 1.0 V (own row) | at most 5% | 0.54% | tt, 1.32 V | extracted core |
+| temperature coefficient, box method | at most 300 ppm/C (stretch 120, own row 50) | 43.5 ppm/C | fast_hot, 1.08 V, 0.8 V | extracted core |
+| supply sensitivity, 1.08 to 1.32 V | at most 2% | 0.22% | slow_cold, 0 C | extracted core |
+| output-to-output mismatch, sigma | at most 1% (stretch 0.5%, missed) | 0.61% | tt, 30 samples | extracted core |
+| wake-up to 1% after a 10 ns enable edge | at most 2 us | 0.96 us | ff_wcs_hot_low | extracted core |
+| peak output after an enable edge, above final (own row) | at most 20% | 8.34% | ss_bcs_cold | extracted core |
+| power-down supply current, pins included | at most 300 nA | 175 nA | fast_hot (every corner run) | extracted core |
 | power-down output current | at most 5 nA | 1.42 nA | fast_hot (every corner run) | extracted core |
 | output current with the IP unpowered and en high (own row) | at most 5 nA | 1.42 nA | fast_hot | extracted core |
-| active supply current, outputs excluded | at most 72 uA | 37.6 uA (38.4 uA at fast_hot) | tt | extracted core |
-| loop phase margin, tail normal and boosted | at least 45 deg | 55.9 deg | ss_bcs_cold | extracted core |
-| start-up after 1 us and 100 us supply ramps | at most 10 us | 7.13 us | ff_wcs_hot_low, 1 us ramp | extracted core |
-| least margin of every device in the replica and output stacks, switches included (own row) | at least 20 mV | 34.1 mV | slow_cold, 1.08 V, 0.55 V | schematic core |
-| 100 mV supply steps, 10 ns edges (own row) | at most 3% | 3.39% (missed, pending) | ss_bcs_cold | extracted core |
-| 1.08 to 1.32 V supply steps, 100 ns edges (own row) | at most 8% | 6.10% | fast_hot | extracted core |
-| output peak after 10 us at 0.7 or 0.5 V (own row) | at most 20% | 95% (missed, pending) | ss_bcs_cold | extracted core |
-| Verilog-A model against the whole circuit, 0 to 110 C, both supplies, chosen code and codes 0 and 31 | at most 2% | 5.15% (missed, pending) | ss_bcs_cold, code 31 | model against extracted core |
+| active supply current, outputs excluded | at most 72 uA | 36.8 uA (37.5 uA at fast_hot) | tt | extracted core |
+| loop phase margin, tail normal and boosted, at the chosen code and codes 0 and 31 | at least 45 deg | 58.2 deg | ss_bcs_cold, code 0, boosted | extracted core |
+| start-up after 1 us and 100 us supply ramps | at most 10 us | 7.81 us | ff_wcs_hot_low, 1 us ramp | extracted core |
+| least margin of every device in the replica, output and op-amp output stacks and the cascode bias source, 0 and 110 C (own row) | at least 20 mV | 22.4 mV | ff_wcs_hot_low, 1.08 V, 0.55 V (MNT at 110 C) | schematic core |
+| loop error vr - vg at codes 0 and 31, 0 and 110 C (own row) | at most 2 mV | 0.66 mV | ff_wcs_hot_low, 1.08 V | schematic core |
+| 100 mV supply steps, 10 ns edges (own row) | at most 3% | 4.22% (missed, pending) | ss_bcs_cold | extracted core |
+| 1.08 to 1.32 V supply steps, 100 ns edges (own row) | at most 8% | 6.22% | ss_bcs_cold | extracted core |
+| output peak after 10 us at 0.7 or 0.5 V (own row) | at most 20% | 137% (missed, pending) | ss_bcs_cold | extracted core |
+| Verilog-A model against the whole circuit, 0 to 110 C, both supplies, chosen code and codes 0 and 31 | at most 2% | 0.90% | ss_bcs_cold | model against extracted core |
 | higher code gives more current, model and transistors (own row) | 1 | 1 | every corner | model against extracted core |
 
-Three rows are missed and listed on signoff/pending with their reasons, so this run ends in SIGNOFF OPEN, not SIGNOFF PASS. The model row misses only at code 31 at ss_bcs_cold, where the loop loses regulation at 1.08 V and 110 C (doc/design_notes.rst).
+Two rows are missed and listed on signoff/pending with their reasons, so this run ends in SIGNOFF OPEN, not SIGNOFF PASS. Both belong to the supply events that the next work takes up.
 
-`signoff run signoff/cobble_core.toml` passes on the core alone: zero DRC errors in the kit's deck, an LVS match, 62.4 deg of loop phase margin at ss_bcs_cold with the tail boosted (its worst corner) on the extracted core, and the planted layout fault caught. The project's own latch-up script gives 15.4 um as the largest distance from N+ to a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. The sign-off also applies two planted circuit faults: a start-up that is never released, for the function row, and trim bits 3 and 4 exchanged in the ladder, for the model row. The first is caught. The second stays on signoff/pending while the model row itself is missed.
+`signoff run signoff/cobble_core.toml` passes on the core alone: zero DRC errors in the kit's deck, an LVS match, 63.8 deg of loop phase margin at its worst corner with the tail boosted on the extracted core, and the planted layout fault caught. The project's own latch-up script gives 15.4 um as the largest distance from N+ to a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. The sign-off also applies two planted circuit faults: a start-up that is never released, for the function row, and trim bits 3 and 4 exchanged in the ladder, for the model row.
 
-From `make trim-range` (extracted core), the typical die covers 14.1 to 28.7 uA from code 0 to code 31 and lands on code 17, where the step is 2.3%. The fifteen crossings of MOS and resistor corners land on codes 5 to 27. Before trim, code 16 lies 3.0% below 20 uA on the typical die and 25% below to 25% above over those crossings (untrimmed, 27 C, 1.2 V). The mismatch stretch bar is missed (0.63% against 0.5%). `make crossings` misses three rows at the crossings kept out of CI (stack_saturation, step_dev and brownout_peak), and they are on signoff/pending. The results of both runs are in doc/design_notes.rst.
+TRIM_RANGE_PARAGRAPH
 
 ![Layout of cobble_core](doc/layout_cobble_core.png)
 

@@ -50,6 +50,11 @@ echo "vout2 = $&vout2"
 echo "vout3 = $&vout3"
 let replica_shift_mv = 1000*(v(vrep) - v(vg))
 echo "replica_shift_mv = $&replica_shift_mv"
+let switch_vds_mv = 0
+foreach leg 0a 1a 2a 3a r 3b 2b 1b 0b
+  let switch_vds_mv = max(switch_vds_mv, 1000*@n.xmirror.xms{$leg}.nsg13_hv_nmos[vds])
+end
+echo "switch_vds_mv = $&switch_vds_mv"
 foreach code_row 1 2
   setplot const
   let margin_row = $code_row

@@ -60,7 +60,7 @@ Operating conditions
 Trim procedure
 --------------
 
-The code is searched once per die at 27 C and 1.2 V, with every output held at 0.675 V and en high. The search sets one bit at a time from trim4 down, each time keeping the bit where the mean output current stays at or below 20 uA. It then compares the code found with the next one up and keeps the nearer to 20 uA. The step beside the chosen code is 1.85 to 2.81% over the corners, and the code lands between 4 and 27 over the fifteen crossings of MOS and resistor corners (make trim-range), so three sigma of local spread still fits. Every bench of the sign-off runs this search on its own die before it measures, so every figure below is after trim unless it is marked otherwise.
+The code is searched once per die at 27 C and 1.2 V, with every output held at 0.675 V and en high. The search sets one bit at a time from trim4 down, each time keeping the bit where the mean output current stays at or below 20 uA. It then compares the code found with the next one up and keeps the nearer to 20 uA. The step beside the chosen code is 1.91 to 2.86% over the corners, and the code lands between 5 and 27 over the fifteen crossings of MOS and resistor corners (make trim-range), so three sigma of local spread still fits. Every bench of the sign-off runs this search on its own die before it measures, so every figure below is after trim unless it is marked otherwise.
 
 Power-down and wake-up
 ----------------------
@@ -130,7 +130,7 @@ The trim transfer comes from the model bench's block run at each corner of the s
      - 27
      - 2.86%
 
-The largest step of any sweep is 3.2% (codes 30 to 31 at fast_hot), outside the codes that are used. make trim-range sweeps the fifteen crossings of MOS and resistor corners, and the chosen codes there run from 4 to 27 (table in doc/design_notes.rst).
+The largest step of any sweep is 3.2% (codes 30 to 31 at fast_hot), outside the codes that are used. make trim-range sweeps the fifteen crossings of MOS and resistor corners, and the chosen codes there run from 5 to 27 (table in doc/design_notes.rst).
 
 Plots
 -----

@@ -206,6 +206,8 @@ The output cascodes at ss and 110 C came to 12 mV, since the wider MPC carries a
 
 The margins bench now prints, at codes 0 and 31, the same margins and the loop error, and stack_saturation reads every device of the replica and output stacks, the op-amp's output stack and MPC at the chosen code at 0 and 110 C. At the five corners, both supplies and both output voltages the least margin is 24.6 mV (output cascode, slow_cold, 1.08 V, 0.55 V) and the loop error at codes 0 and 31 at most 0.93 mV (ss_bcs_cold, 1.08 V), against the 2 mV of the project's loop_error row (signoff sim ... margins at the five corners). At code 31 the sources and the output cascodes still fall out of saturation at ss with 0.55 V outputs (-73 mV at ss_bcs_cold), but both sources lose the same V_DS and the loop keeps regulating. The model bench at ss_bcs_cold then gives 1.00% (signoff sim ... model --corner ss_bcs_cold, extracted core).
 
+The waveforms of three decks of the sign-off run were read again with pg, o1, nd, nt, vg, vr, vcas and nbias saved. In the supply-step deck at ss_bcs_cold (schematic core) pg follows each 100 mV edge within a few millivolts, nt moves by about 10 mV, and the outputs dip or peak by about 3% for some 100 ns and come back without ringing. In the wake deck at ss_bcs_cold (extracted core) the outputs rise within 0.1 us of the edge, ring twice at about 6 MHz between 15.3 and 21.6 uA while vcas is pre-charged to 0.86 V, and settle within 1% at 0.6 us, the same after 1 us and 1 ms of power-down. o1 stays within 40 mV of its final 0.65 V. In the start-up deck at ff_wcs_hot_low with the 1 us ramp (extracted core) the ramp lifts o1 to 0.97 V, M6 is off, and the outputs sit near 2 uA until o1 has drifted down to 0.81 V, 7.8 us after the ramp. That slow start is the state of o1 on a supply ramp, which the start-up work after this takes up.
+
 Mismatch rose with the new stack
 --------------------------------
 

@@ -27,13 +27,13 @@ C {lab_pin.sym} 170 120 0 1 {name=l5 lab=o1}
 C {lab_pin.sym} 130 150 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 170 180 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 170 150 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M3 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M3 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l9 lab=d1}
 C {lab_pin.sym} -20 0 0 0 {name=l10 lab=d1}
 C {lab_pin.sym} 20 -30 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l12 lab=vdd}
-T {strong inversion, low gm keeps the load's offset small; 2 um wide so that a large tail cannot crush the pair into a high-current state} -60 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 150 0 0 0 {name=M4 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W/L 2, so that a tail several times its normal current still leaves the pair saturated (at W/L 0.5 or 1 the loop latched at 60 to 100 uA); 1 um long to keep the mirror pole above the loop} -60 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 0 0 0 {name=M4 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 30 0 1 {name=l13 lab=o1}
 C {lab_pin.sym} 130 0 0 0 {name=l14 lab=d1}
 C {lab_pin.sym} 170 -30 0 1 {name=l15 lab=vdd}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 380 -100 0 0 {name=l201 lab=enb}
 C {lab_pin.sym} 420 -130 0 1 {name=l202 lab=vdd}
 C {lab_pin.sym} 420 -100 0 1 {name=l203 lab=vdd}
 T {switch, opens the second stage in power-down} 360 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M6 l=2u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M6 l=1u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l204 lab=nd}
 C {lab_pin.sym} 380 0 0 0 {name=l205 lab=o1}
 C {lab_pin.sym} 420 -30 0 1 {name=l206 lab=s6}

@@ -200,7 +200,7 @@ The trials, all at ss_bcs_cold, 1.08 V, outputs at 0.55 V on the schematic core 
 #. Both: loop error 1.7 mV, every device of the output stack above 20 mV at the chosen code. With MND and MNT 4 um long as well, 0.6 mV.
 #. Sources 40 um in one finger: the 8 um MPC then carried half of the source current instead of a fifth, so the kit's model does not scale a single finger that wide. Wide devices stay at 10 um a finger.
 
-The third trial went in, with MND and MNT at their old 2 um length. The loop bench then found a second state in the boosted operating point at every corner: vr 0.91 V, pg 0.20 V and 99 uA per output. The large loop current raises nbias and so the tail, and the 1 um loads M3 and M4 then need so much V_SG that d1 falls to the tail node. Both input devices sit in triode, o1 stays low and M6 keeps the output stage on. MNTC had limited the output stage's current before. M3 and M4 are now 2 um wide and M6 20 um, the same ratio, and the state is gone. The wider sources and the longer MND and MNT had lowered the phase margin to 24 deg boosted at ss_bcs_cold (schematic), so MND and MNT stayed at 2 um, the compensation capacitor went from 45 um to 55 um square (4.5 pF) and RZ from 20 um to 30 um. The boosted margin is then 68.6 deg at ss_bcs_cold and 77 to 90 deg at the other corners (schematic).
+The third trial went in, with MND and MNT at their old 2 um length. The loop bench then found a second state in the boosted operating point at every corner: vr 0.91 V, pg 0.20 V and 99 uA per output. The large loop current raises nbias and so the tail, and the 1 um loads M3 and M4 then need so much V_SG that d1 falls to the tail node. Both input devices sit in triode, o1 stays low and M6 keeps the output stage on. MNTC had limited the output stage's current before. With M3 and M4 2 um wide and M6 20 um (the same ratio) the state was gone at the five corners, but make crossings found it again with the tail boosted at fs_hot_low at every code (63 uA per output) and at ss_wcs_hot_low at code 31 (53 uA). Loads 4 um by 2 um with M6 40 um removed it there, but the larger loads pulled the mirror pole at d1 down and the boosted margin fell to 46 deg at ff_bcs_cold_high. M3 and M4 are now 2 um by 1 um and M6 20 um by 1 um (W/L 2 and 20). The state is gone at both crossings, and the boosted margin is 61.8 deg at ss_bcs_cold and 56.7 deg at ff_bcs_cold_high (loop bench, schematic). The wider sources and the longer MND and MNT had lowered the phase margin to 24 deg boosted at ss_bcs_cold (schematic), so MND and MNT stayed at 2 um, the compensation capacitor went from 45 um to 55 um square (4.5 pF) and RZ from 20 um to 30 um. The boosted margin is then 68.6 deg at ss_bcs_cold and 77 to 90 deg at the other corners (schematic).
 
 The output cascodes at ss and 110 C came to 12 mV, since the wider MPC carries a little more than a fifth of the source current. MNC1 went from 7.2 um to 9 um, which lowers vcas and the units' V_DS and splits the margin between the output cascodes at ss and 110 C (24.9 mV) and the units at ff and 110 C (25.0 mV).
 

@@ -226,8 +226,8 @@ A review of the supply mend ran the margins deck at ss with bcs passives at both
    * - L3
      - With the stronger sources and without the cascode on MNT, the boosted operating point of the loop bench settled in a second state with vr at 0.91 V and 99 uA per output. The tail, biased from the loop, grows with the loop current, and the 1 um loads M3 and M4 then pull d1 down to the tail, so the pair sits in triode and o1 stays low.
      - blocks start-up and regulation
-     - M3 and M4 are 2 um wide and M6 20 um, the same ratio, so the pair keeps its drain voltage at a tail several times its normal current. MNTC limits the output stage's current as before.
-     - loop bench at the chosen code and at codes 0 and 31, tail normal and boosted, every corner. A tail bias that does not depend on the loop is not built yet.
+     - M3 and M4 are 2 um by 1 um and M6 20 um by 1 um, four times the old W/L at the same ratio, so the pair keeps its drain voltage at a tail several times its normal current. MNTC limits the output stage's current as before.
+     - loop bench at the chosen code and at codes 0 and 31, tail normal and boosted, every corner, and in make crossings, where 2 um long loads still let the state form at fs_hot_low and ss_wcs_hot_low. A tail bias that does not depend on the loop is not built yet.
    * - L4
      - The phase margin was checked only at the chosen code. The trim search and the model use codes 0 and 31, where the loop current and so the plant gain differ by up to a factor of two.
      - risks stability

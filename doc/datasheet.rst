@@ -101,32 +101,32 @@ The trim transfer comes from the model bench's block run at each corner of the s
      - Step beside it
    * - tt
      - 14.14 uA
-     - 19.43 uA (-2.9%)
-     - 28.74 uA
+     - 19.42 uA (-2.9%)
+     - 28.73 uA
      - 17
      - 2.34%
    * - slow_cold
      - 14.06 uA
-     - 19.13 uA (-4.3%)
+     - 19.13 uA (-4.4%)
      - 27.97 uA
      - 18
      - 2.31%
    * - fast_hot
      - 14.32 uA
-     - 19.90 uA (-0.5%)
-     - 29.87 uA
+     - 19.89 uA (-0.5%)
+     - 29.86 uA
      - 16
      - 2.38%
    * - ss_bcs_cold
-     - 18.19 uA
-     - 24.96 uA (+24.8%)
-     - 36.96 uA
+     - 18.18 uA
+     - 24.95 uA (+24.8%)
+     - 36.95 uA
      - 5
      - 1.91%
    * - ff_wcs_hot_low
      - 10.95 uA
-     - 15.10 uA (-24.5%)
-     - 22.39 uA
+     - 15.09 uA (-24.5%)
+     - 22.38 uA
      - 27
      - 2.86%
 

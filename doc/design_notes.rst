@@ -197,16 +197,20 @@ The trials, all at ss_bcs_cold, 1.08 V, outputs at 0.55 V on the schematic core 
 
 #. Sources MPR, MPS and MPD 20 um wide, MPC and MPB 4 um: loop error 3.6 mV, MNT still -32 mV at the chosen code.
 #. MNTC taken out, MNT's drain on pg, sources unchanged: MNT +145 mV at the chosen code, loop error 11 mV at code 31.
-#. Both: loop error 1.7 mV, every device of the output stack above 20 mV at the chosen code. With MND and MNT 4 um long as well, 0.6 mV.
+#. Both: loop error 1.7 mV, every device of the output stack above 20 mV at the chosen code. With MND and MNT 4 um long as well, 0.6 mV, but the boosted margin fell to 24 deg.
 #. Sources 40 um in one finger: the 8 um MPC then carried half of the source current instead of a fifth, so the kit's model does not scale a single finger that wide. Wide devices stay at 10 um a finger.
 
-The third trial went in, with MND and MNT at their old 2 um length. The loop bench then found a second state in the boosted operating point at every corner: vr 0.91 V, pg 0.20 V and 99 uA per output. The large loop current raises nbias and so the tail, and the 1 um loads M3 and M4 then need so much V_SG that d1 falls to the tail node. Both input devices sit in triode, o1 stays low and M6 keeps the output stage on. MNTC had limited the output stage's current before. With M3 and M4 2 um wide and M6 20 um (the same ratio) the state was gone at the five corners, but make crossings found it again with the tail boosted at fs_hot_low at every code (63 uA per output) and at ss_wcs_hot_low at code 31 (53 uA). Loads 4 um by 2 um with M6 40 um removed it there, but the larger loads pulled the mirror pole at d1 down and the boosted margin fell to 46 deg at ff_bcs_cold_high. M3 and M4 are now 2 um by 1 um and M6 20 um by 1 um (W/L 2 and 20). The state is gone at both crossings, and the boosted margin is 61.8 deg at ss_bcs_cold and 56.7 deg at ff_bcs_cold_high (loop bench, schematic). The wider sources and the longer MND and MNT had lowered the phase margin to 24 deg boosted at ss_bcs_cold (schematic), so MND and MNT stayed at 2 um, the compensation capacitor went from 45 um to 55 um square (4.5 pF) and RZ from 20 um to 30 um. The boosted margin is then 68.6 deg at ss_bcs_cold and 77 to 90 deg at the other corners (schematic).
+The third trial went in first, with MND and MNT at their old 2 um length. The loop bench then found a second state in the boosted operating point at every corner: vr 0.91 V, pg 0.20 V and 99 uA per output. The large loop current raises nbias and so the tail, and the 1 um loads M3 and M4 then need so much V_SG that d1 falls to the tail node. Both input devices sit in triode, o1 stays low and M6 keeps the output stage on. MNTC had limited the output stage's current before. The wider sources and the changed output stage had also lowered the boosted phase margin to 24 deg at ss_bcs_cold, so the compensation capacitor went from 45 um to 55 um square (4.5 pF) and RZ from 20 um to 30 um.
+
+Without MNTC the supply steps at ss_bcs_cold rose to 4.3% (100 mV) and 7.0% (full range) on the schematic and to 5.1% and 8.6% on the extracted core, over the 8% of the fullstep_dev row. Longer MND and MNT, narrower sources and the old compensation each changed little. Putting MNTC back on vcas brought the full-range step to 4.1% on the schematic, so MNT's drain, not its output conductance, had coupled the steps into pg. MNTC is back, 4 um wide, and MND and MNT are 3 um and 12 um wide at 2 um, so MNT's V_DSsat stays below MNTC's source at ff and 110 C (22.4 mV at ff_wcs_hot_low) while MNTC keeps 27 mV at ss and 0 C.
+
+With M3 and M4 2 um wide and M6 20 um (the same ratio) the high-current state was gone at the five corners, but make crossings found it again with the tail boosted at fs_hot_low at every code (63 uA per output) and at ss_wcs_hot_low at code 31 (53 uA). Loads 4 um by 2 um with M6 40 um removed it there, but the larger loads pulled the mirror pole at d1 down and the boosted margin fell to 46 deg at ff_bcs_cold_high. M3 and M4 are now 2 um by 1 um and M6 20 um by 1 um (W/L 2 and 20). The state is gone at both crossings, and the boosted margin is 61.8 deg at ss_bcs_cold and 56.7 deg at ff_bcs_cold_high (loop bench, schematic).
 
 The output cascodes at ss and 110 C came to 12 mV, since the wider MPC carries a little more than a fifth of the source current. MNC1 went from 7.2 um to 9 um, which lowers vcas and the units' V_DS and splits the margin between the output cascodes at ss and 110 C (24.9 mV) and the units at ff and 110 C (25.0 mV).
 
-The margins bench now prints, at codes 0 and 31, the same margins and the loop error, and stack_saturation reads every device of the replica and output stacks, the op-amp's output stack and MPC at the chosen code at 0 and 110 C. At the five corners, both supplies and both output voltages the least margin is 24.6 mV (output cascode, slow_cold, 1.08 V, 0.55 V) and the loop error at codes 0 and 31 at most 0.93 mV (ss_bcs_cold, 1.08 V), against the 2 mV of the project's loop_error row (signoff sim ... margins at the five corners). At code 31 the sources and the output cascodes still fall out of saturation at ss with 0.55 V outputs (-73 mV at ss_bcs_cold), but both sources lose the same V_DS and the loop keeps regulating. The model bench at ss_bcs_cold then gives 1.00% (signoff sim ... model --corner ss_bcs_cold, extracted core).
+The margins bench now prints, at codes 0 and 31, the same margins and the loop error, and stack_saturation reads every device of the replica and output stacks, the op-amp's output stack and MPC at the chosen code at 0 and 110 C. In the sign-off run of the final sizes the least margin is 22.4 mV (MNT, ff_wcs_hot_low, 1.08 V, 0.55 V) and the loop error at codes 0 and 31 at most 0.42 mV (ss_bcs_cold, 1.08 V), against the 2 mV of the project's loop_error row. At code 31 the sources and the output cascodes still fall out of saturation at ss with 0.55 V outputs, but both sources lose the same V_DS and the loop keeps regulating. The model row reads 0.90% at worst (ss_bcs_cold), and the phase margin, now read at the chosen code and at codes 0 and 31, is 58.7 deg at worst (ss_bcs_cold, code 0, boosted, extracted core). The review run that asked for it had found 55.2 deg.
 
-The waveforms of three decks of the sign-off run were read again with pg, o1, nd, nt, vg, vr, vcas and nbias saved. In the supply-step deck at ss_bcs_cold (schematic core) pg follows each 100 mV edge within a few millivolts, nt moves by about 10 mV, and the outputs dip or peak by about 3% for some 100 ns and come back without ringing. In the wake deck at ss_bcs_cold (extracted core) the outputs rise within 0.1 us of the edge, ring twice at about 6 MHz between 15.3 and 21.6 uA while vcas is pre-charged to 0.86 V, and settle within 1% at 0.6 us, the same after 1 us and 1 ms of power-down. o1 stays within 40 mV of its final 0.65 V. In the start-up deck at ff_wcs_hot_low with the 1 us ramp (extracted core) the ramp lifts o1 to 0.97 V, M6 is off, and the outputs sit near 2 uA until o1 has drifted down to 0.81 V, 7.8 us after the ramp. That slow start is the state of o1 on a supply ramp, which the start-up work after this takes up.
+The waveforms were read with pg, o1, nd, nt, vg, vr, vcas and nbias saved. The supply-step deck at ss_bcs_cold (schematic core) was read on the sizes before the last change of M3, M4 and M6 and not again after it. There pg follows each 100 mV edge within a few millivolts, nt moves by about 10 mV, and the outputs dip or peak by about 3% for some 100 ns and come back without ringing. The wake and start-up decks of the final sign-off run were rerun (extracted core). In the wake deck at ss_bcs_cold each output first pulls about 0.3 uA backwards on the enable edge, rises within 0.1 us, rings twice at about 6 MHz between 15 and 21.4 uA while vcas is pre-charged to 0.86 V, and settles within 1% at 0.6 us, the same after 1 us and 1 ms of power-down. o1 stays within 40 mV of its final 0.67 V. In the start-up deck at slow_cold with the 1 us ramp the ramp lifts o1 to 1.0 V, M6 is off, and the start-up injector alone carries the loop. It oscillates against the release device at about 12 MHz, the outputs swinging between 6 and 14 uA, until o1 has drifted down to 0.67 V about 7 us after the ramp. The slow start and the oscillation are the state of o1 on a supply ramp and the injector's release, which the start-up work after this takes up.
 
 Mismatch rose with the new stack
 --------------------------------
@@ -216,7 +220,7 @@ The match bench's pair sigma at tt went from 0.45% to 0.63% on the extracted cor
 Crossings outside CI
 --------------------
 
-make crossings runs the function, trimmed, supply, margins, wake, powerdown, active, loop, startup and supply_step benches at sf_hot_low (sf, 1.08 V, 110 C), sf_cold_high (sf, 1.32 V, 0 C), fs_hot_low, fs_cold_high, ss_wcs_hot_low (ss, wcs passives, 1.08 V, 110 C) and ff_bcs_cold_high (ff, bcs passives, 1.32 V, 0 C), with the typical passives where none are named. The run below is the one after the op-amp's output stage, the source-side leg switches, the replica level shift and the wider trim switches went in, on the extracted core with the other cells on their schematics, without mismatch samples. Every run gave a value. Three rows are missed. The output cascode keeps only 15.4 mV at ss_wcs_hot_low with the outputs at 0.55 V (18.4 mV at 1.32 V), the 100 mV steps reach 3.16% at sf_cold_high and 3.04% at fs_cold_high, and the brown-out peak is 25 to 160%. All three are on signoff/pending.
+make crossings runs the function, trimmed, supply, margins, wake, powerdown, active, loop, startup and supply_step benches at sf_hot_low (sf, 1.08 V, 110 C), sf_cold_high (sf, 1.32 V, 0 C), fs_hot_low, fs_cold_high, ss_wcs_hot_low (ss, wcs passives, 1.08 V, 110 C) and ff_bcs_cold_high (ff, bcs passives, 1.32 V, 0 C), with the typical passives where none are named. The run below is the one after the loop was resized to regulate at every code (Loop out of regulation at code 31), on the extracted core with the other cells on their schematics, without mismatch samples. Every run gave a value. Two rows are missed, the 100 mV steps (4.05% at sf_cold_high) and the brown-out peak (39 to 231%), and both are on signoff/pending. The output cascode at ss_wcs_hot_low, 15.4 mV in the run before, now keeps its 20 mV. Start-up at fs_hot_low after the 1 us ramp meets the 10 us row by only 0.17 us. In the run before the last change of the first-stage loads the boosted loop settled in a high-current state at fs_hot_low and ss_wcs_hot_low, so no phase margin could be read there (Loop out of regulation at code 31), and start-up took 11.9 us at fs_hot_low.
 
 .. list-table::
    :header-rows: 1
@@ -225,52 +229,55 @@ make crossings runs the function, trimmed, supply, margins, wake, powerdown, act
      - Worst at the crossings
      - Where
    * - function
-     - 0.63%
-     - ff_bcs_cold_high
+     - 0.97%
+     - fs_hot_low
    * - iout_trimmed (outputs at 0.55 and 0.8 V)
-     - 0.95%
-     - ff_bcs_cold_high, 1.32 V, 0.55 V
+     - 1.09%
+     - fs_hot_low, 1.08 V, 0.8 V
    * - iout_trimmed_high_vout (outputs at 1.0 V)
-     - 0.88%
-     - sf_hot_low, 1.08 V
+     - 1.27%
+     - fs_hot_low, 1.08 V
    * - tempco, tempco_50
-     - 21.0 ppm/C
-     - sf_hot_low, 1.32 V, 0.8 V
+     - 41.9 ppm/C
+     - ff_bcs_cold_high, 1.08 V, 0.8 V
    * - supply
      - 0.21%
      - ss_wcs_hot_low, 0 C
-   * - stack_saturation (missed)
-     - 15.4 mV (output cascode)
-     - ss_wcs_hot_low, 1.08 V, 0.55 V
+   * - stack_saturation
+     - 22.5 mV
+     - ff_bcs_cold_high, 1.08 V, 0.55 V
+   * - loop_error
+     - 0.29 mV
+     - ff_bcs_cold_high, 1.08 V
    * - wakeup
-     - 1.06 us
+     - 1.04 us
      - ss_wcs_hot_low
    * - wake_overshoot
-     - 12.7%
+     - 11.4%
      - ff_bcs_cold_high
    * - pd_supply (supply and pins)
-     - 41.2 nA
+     - 77.6 nA
      - fs_hot_low
    * - pd_output, pd_output_unpowered
      - 0.70 nA, 0.70 nA
      - fs_hot_low
    * - active
-     - 38.4 uA
+     - 37.4 uA
      - fs_hot_low
-   * - stability
-     - 54.9 deg
+   * - stability (chosen code and codes 0 and 31)
+     - 55.4 deg
      - ff_bcs_cold_high
    * - startup
-     - 9.07 us
+     - 9.83 us
      - fs_hot_low, 1 us ramp
    * - step_dev (missed)
-     - 3.16%
+     - 4.05%
      - sf_cold_high
    * - fullstep_dev
-     - 6.07%
-     - fs_hot_low
+     - 5.56%
+     - sf_cold_high
    * - brownout_peak (missed)
-     - 160%
+     - 231%
      - sf_cold_high
 
 Port lists changed from the architecture

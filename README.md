@@ -45,38 +45,38 @@ The current comes from zero-temperature-coefficient (ZTC) biasing. An op-amp hol
 
 ## Results
 
-The figures below come from the run `signoff run signoff/cobble_bias.toml` on this tree, with the core (op-amp, loop and mirror) simulated from its extracted layout (capacitance only) and the start-up, trim ladder and power-down cells from their schematics, every block on transistors. signoff labels such rows "met on the schematic" because three cells are still schematic. The stack_saturation row is the exception, because its bench wires the core's leaves from their schematics to read device margins. The worst value over five corners is shown: tt (1.2 V, 27 C), slow_cold (ss, wcs passives, 1.08 V, 0 C), fast_hot (ff, bcs passives, 1.32 V, 110 C), ss_bcs_cold (ss, bcs passives, 1.08 V, 0 C) and ff_wcs_hot_low (ff, wcs passives, 1.08 V, 110 C). The mismatch rows use 30 fixed-seed samples at tt. Every bench trims its own code at 27 C and 1.2 V with the outputs held at 0.675 V, so every current figure is after trim except the untrimmed spread below.
+The figures below come from the run `signoff run signoff/cobble_bias.toml` inside .ci/run on a clean clone of the circuit as it stands (the documents were brought up to date afterwards), with the core (op-amp, loop and mirror) simulated from its extracted layout (capacitance only) and the start-up, trim ladder and power-down cells from their schematics, every block on transistors. signoff labels such rows "met on the schematic" because three cells are still schematic. The stack_saturation and loop_error rows are the exception, because their bench wires the core's leaves from their schematics to read device margins. The worst value over five corners is shown: tt (1.2 V, 27 C), slow_cold (ss, wcs passives, 1.08 V, 0 C), fast_hot (ff, bcs passives, 1.32 V, 110 C), ss_bcs_cold (ss, bcs passives, 1.08 V, 0 C) and ff_wcs_hot_low (ff, wcs passives, 1.08 V, 110 C). The mismatch rows use 30 fixed-seed samples at tt. Every bench trims its own code at 27 C and 1.2 V with the outputs held at 0.675 V, so every current figure is after trim except the untrimmed spread below.
 
 | row | limit | worst | where | view |
 |---|---|---|---|---|
-| function (supply ramp, enable, trimmed code) | at most 5% | 0.54% | tt | extracted core |
-| output current after trim, 0 to 110 C, outputs at 0.55 and 0.8 V | at most 5% | 0.90% | tt, 1.32 V, 0.55 V | extracted core |
-| the same, each mismatch sample trimmed on its own | at most 5% | 2.48% | tt sample 16, 1.08 V, 0.8 V | extracted core |
-| the same, outputs at 1.0 V (own row) | at most 5% | 0.54% | tt, 1.32 V | extracted core |
-| temperature coefficient, box method | at most 300 ppm/C (stretch 120, own row 50) | 43.5 ppm/C | fast_hot, 1.08 V, 0.8 V | extracted core |
+| function (supply ramp, enable, trimmed code) | at most 5% | 0.57% | tt | extracted core |
+| output current after trim, 0 to 110 C, outputs at 0.55 and 0.8 V | at most 5% | 0.92% | tt, 1.32 V, 0.55 V | extracted core |
+| the same, each mismatch sample trimmed on its own | at most 5% | 2.60% | tt sample 29, 1.08 V, 0.8 V | extracted core |
+| the same, outputs at 1.0 V (own row) | at most 5% | 0.55% | tt, 1.32 V | extracted core |
+| temperature coefficient, box method | at most 300 ppm/C (stretch 120, own row 50) | 41.9 ppm/C | fast_hot, 1.08 V, 0.8 V | extracted core |
 | supply sensitivity, 1.08 to 1.32 V | at most 2% | 0.22% | slow_cold, 0 C | extracted core |
-| output-to-output mismatch, sigma | at most 1% (stretch 0.5%, missed) | 0.61% | tt, 30 samples | extracted core |
-| wake-up to 1% after a 10 ns enable edge | at most 2 us | 0.96 us | ff_wcs_hot_low | extracted core |
-| peak output after an enable edge, above final (own row) | at most 20% | 8.34% | ss_bcs_cold | extracted core |
+| output-to-output mismatch, sigma | at most 1% (stretch 0.5%, missed) | 0.65% | tt, 30 samples | extracted core |
+| wake-up to 1% after a 10 ns enable edge | at most 2 us | 0.98 us | ff_wcs_hot_low | extracted core |
+| peak output after an enable edge, above final (own row) | at most 20% | 6.93% | ss_bcs_cold | extracted core |
 | power-down supply current, pins included | at most 300 nA | 175 nA | fast_hot (every corner run) | extracted core |
 | power-down output current | at most 5 nA | 1.42 nA | fast_hot (every corner run) | extracted core |
 | output current with the IP unpowered and en high (own row) | at most 5 nA | 1.42 nA | fast_hot | extracted core |
 | active supply current, outputs excluded | at most 72 uA | 36.8 uA (37.5 uA at fast_hot) | tt | extracted core |
-| loop phase margin, tail normal and boosted, at the chosen code and codes 0 and 31 | at least 45 deg | 58.2 deg | ss_bcs_cold, code 0, boosted | extracted core |
-| start-up after 1 us and 100 us supply ramps | at most 10 us | 7.81 us | ff_wcs_hot_low, 1 us ramp | extracted core |
+| loop phase margin, tail normal and boosted, at the chosen code and codes 0 and 31 | at least 45 deg | 58.7 deg | ss_bcs_cold, code 0, boosted | extracted core |
+| start-up after 1 us and 100 us supply ramps | at most 10 us | 6.77 us | slow_cold, 1 us ramp | extracted core |
 | least margin of every device in the replica, output and op-amp output stacks and the cascode bias source, 0 and 110 C (own row) | at least 20 mV | 22.4 mV | ff_wcs_hot_low, 1.08 V, 0.55 V (MNT at 110 C) | schematic core |
-| loop error vr - vg at codes 0 and 31, 0 and 110 C (own row) | at most 2 mV | 0.66 mV | ff_wcs_hot_low, 1.08 V | schematic core |
-| 100 mV supply steps, 10 ns edges (own row) | at most 3% | 4.22% (missed, pending) | ss_bcs_cold | extracted core |
-| 1.08 to 1.32 V supply steps, 100 ns edges (own row) | at most 8% | 6.22% | ss_bcs_cold | extracted core |
-| output peak after 10 us at 0.7 or 0.5 V (own row) | at most 20% | 137% (missed, pending) | ss_bcs_cold | extracted core |
+| loop error vr - vg at codes 0 and 31, 0 and 110 C (own row) | at most 2 mV | 0.42 mV | ss_bcs_cold, 1.08 V | schematic core |
+| 100 mV supply steps, 10 ns edges (own row) | at most 3% | 4.26% (missed, pending) | ss_bcs_cold | extracted core |
+| 1.08 to 1.32 V supply steps, 100 ns edges (own row) | at most 8% | 6.00% | ss_bcs_cold | extracted core |
+| output peak after 10 us at 0.7 or 0.5 V (own row) | at most 20% | 176% (missed, pending) | ss_bcs_cold | extracted core |
 | Verilog-A model against the whole circuit, 0 to 110 C, both supplies, chosen code and codes 0 and 31 | at most 2% | 0.90% | ss_bcs_cold | model against extracted core |
 | higher code gives more current, model and transistors (own row) | 1 | 1 | every corner | model against extracted core |
 
 Two rows are missed and listed on signoff/pending with their reasons, so this run ends in SIGNOFF OPEN, not SIGNOFF PASS. Both belong to the supply events that the next work takes up.
 
-`signoff run signoff/cobble_core.toml` passes on the core alone: zero DRC errors in the kit's deck, an LVS match, 63.8 deg of loop phase margin at its worst corner with the tail boosted on the extracted core, and the planted layout fault caught. The project's own latch-up script gives 15.4 um as the largest distance from N+ to a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. The sign-off also applies two planted circuit faults: a start-up that is never released, for the function row, and trim bits 3 and 4 exchanged in the ladder, for the model row.
+`signoff run signoff/cobble_core.toml` passes on the core alone: zero DRC errors in the kit's deck, an LVS match, 63.4 deg of loop phase margin at its worst corner with the tail boosted on the extracted core, and the planted layout fault caught. The project's own latch-up script gives 15.4 um as the largest distance from N+ to a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. The sign-off also applies two planted circuit faults: a start-up that is never released, for the function row, and trim bits 3 and 4 exchanged in the ladder, for the model row.
 
-TRIM_RANGE_PARAGRAPH
+From `make trim-range` (extracted core), the typical die covers 14.1 to 28.7 uA from code 0 to code 31 and lands on code 17, where the step is 2.3%. The fifteen crossings of MOS and resistor corners land on codes 5 to 27. Before trim, code 16 lies 2.9% below 20 uA on the typical die and 25% below to 25% above over those crossings (untrimmed, 27 C, 1.2 V). That run was made before the op-amp's first-stage loads took their last size, which moves no code. `make crossings` meets every row at the six crossings kept out of CI except step_dev (4.05% at sf_cold_high) and brownout_peak (231% at sf_cold_high), both listed on signoff/pending. Start-up at fs_hot_low with the 1 us ramp takes 9.83 us against the 10 us row. The results of both runs are in doc/design_notes.rst.
 
 ![Layout of cobble_core](doc/layout_cobble_core.png)
 

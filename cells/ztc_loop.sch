@@ -21,7 +21,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l1 lab=vrep}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pg}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-T {replica source, 20 um so that it stays near saturation at code 31, 1.08 V, 110 C} -40 40 0 0 0.2 0.2 {}
+T {replica source, 20 um: the lower V_SG leaves the op-amp's output stack its headroom at code 31, 1.08 V, 110 C} -40 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 150 0 0 0 {name=MPS l=4u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 170 30 0 1 {name=l5 lab=vhead}
 C {lab_pin.sym} 130 0 0 0 {name=l6 lab=pg}

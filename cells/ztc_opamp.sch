@@ -123,4 +123,4 @@ C {lab_pin.sym} 620 20 0 1 {name=l216 lab=out}
 C {lab_pin.sym} 580 50 0 0 {name=l217 lab=vcas}
 C {lab_pin.sym} 620 80 0 1 {name=l218 lab=nt}
 C {lab_pin.sym} 620 50 0 1 {name=l219 lab=vss}
-T {cascode on vcas: MNT no longer sees out move with vdd, which holds the sources through a supply step; 4 um leaves it 20 mV at ss and 0 C} 640 50 0 0 0.2 0.2 {}
+T {cascode on vcas: MNT no longer sees out move with vdd, which holds the sources through a supply step; 4 um leaves it about 27 mV at ss and 0 C} 640 50 0 0 0.2 0.2 {}

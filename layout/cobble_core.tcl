@@ -6,7 +6,7 @@ set pair_w 20;      set pair_l 2        ;# XM1, XM2, two halves each
 set source_w 20;    set source_l 4      ;# XMPR, XMPS and their diode XMPD, two halves each
 set mpc_w 4;        set mpc_l 4
 set mpb_w 4;        set mpb_l 4
-set load_w 2;       set load_l 1;       set load_nf 1   ;# XM3, XM4
+set load_w 2;       set load_l 1        ;# XM3, XM4
 set m6_w 20;        set m6_l 1;         set m6_nf 2
 set ms6_w 4;        set ms6_l 0.13
 set inv_p_w 0.6;    set inv_n_w 0.3;    set inv_l 0.13   ;# XMIEP/XMIEN, XMIBP/XMIBN
@@ -530,8 +530,8 @@ foreach name {pdummy1 mpd_a mpr_a mps_a mps_b mpr_b mpd_b pdummy2} {
 lappend p_devices \
     [list ms6 sg13_lv_pmos $ms6_w $ms6_l 1] \
     [list m6 sg13_lv_pmos $m6_w $m6_l $m6_nf] \
-    [list m4 sg13_lv_pmos $load_w $load_l $load_nf] \
-    [list m3 sg13_lv_pmos $load_w $load_l $load_nf] \
+    [list m4 sg13_lv_pmos $load_w $load_l 1] \
+    [list m3 sg13_lv_pmos $load_w $load_l 1] \
     [list miep sg13_lv_pmos $inv_p_w $inv_l 1] \
     [list mibp sg13_lv_pmos $inv_p_w $inv_l 1]
 set p_right [row [expr {$core_x0 + 1.0}] $p_y 0.2 $p_devices]

@@ -1,18 +1,16 @@
-cobble-bias core loop gain: double injection at the op-amp output of the drawn core, tail at normal and boosted current
+cobble-bias core loop gain: double injection at the op-amp output of the drawn core, tail at its normal current
 
 * the core with the loop cut between the op-amp output (lo) and the source gates (li)
-xcore vdd 0 vg vr vrb li lo vcas nbias boost ena out0 out1 out2 out3 cobble_core
+xcore vdd 0 vg vr vrb li lo vcas nbias o1 ena out0 out1 out2 out3 cobble_core
 vinj lo li dc 0 ac 0
 iinj 0 li dc 0 ac 0
 
 * trim ladder at its mid code 15, sixteen 2.6 um strips in series, as one strip of their total length
 xrtrim vrb 0 0 rppd w=1e-6 l=41.6e-6 m=1 b=0
 
-* enable and boost from sources through 1 kOhm, as from a logic driver
+* enable from a source through 1 kOhm, as from a logic driver
 ven endrv 0 dc {vdd}
 ren endrv ena 1k
-vboost boostdrv 0 dc 0
-rboost boostdrv boost 1k
 
 * next-stage mirrors on a supply of their own
 vld vddload 0 dc {vdd}
@@ -32,7 +30,7 @@ vsup vdd 0 dc {vdd}
 * and a 10 MOhm pull on the source gates makes a fallback to source stepping end there too
 * nodesets at the slow_cold state, with d1, tail and vhead added: from the tt state the cold corners fell back to source stepping
 .nodeset v(vg)=0.48 v(vr)=0.48 v(vrb)=0.11 v(li)=0.38 v(lo)=0.38 v(vcas)=0.75 v(nbias)=0.41
-.nodeset v(xcore.xamp_o1)=0.6 v(xcore.xamp_nz)=0.6 v(xcore.xamp_d1)=0.6 v(xcore.xamp_nd)=0.44
+.nodeset v(o1)=0.6 v(xcore.xamp_nz)=0.6 v(xcore.xamp_d1)=0.6 v(xcore.xamp_nd)=0.44
 .nodeset v(xcore.xamp_tail)=0.28
 .nodeset v(xcore.vrep)=0.58 v(xcore.xloop_vhead)=0.6 v(xcore.xloop_vx)=0.41 v(xcore.xmirror_nr)=0.41
 rkick li 0 10meg
@@ -46,7 +44,6 @@ set wr_vecnames
 let vnow = @vsup[dc]
 set vcorner = "$&vnow"
 
-* tail at its normal current
 alter vinj acmag=1
 alter iinj acmag=0
 ac dec 20 100 1g
@@ -55,17 +52,6 @@ alter vinj acmag=0
 alter iinj acmag=1
 ac dec 20 100 1g
 wrdata normal_i.txt v(lo) v(li) i(vinj)
-
-* tail boosted
-alter vboost dc=$vcorner
-alter vinj acmag=1
-alter iinj acmag=0
-ac dec 20 100 1g
-wrdata boost_v.txt v(lo) v(li) i(vinj)
-alter vinj acmag=0
-alter iinj acmag=1
-ac dec 20 100 1g
-wrdata boost_i.txt v(lo) v(li) i(vinj)
 .endc
 
 .end

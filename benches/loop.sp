@@ -1,20 +1,16 @@
-cobble-bias loop gain: double injection at the op-amp output, tail at normal and boosted current
+cobble-bias loop gain: double injection at the op-amp output
 
 * the core with the loop cut between the op-amp output (lo) and the source gates (li)
 .include ../spice/cobble_bias.spice
 .include common/dut.inc
-xcore vdd 0 vg vr vrb li lo vcas nbias boost ena pin0 pin1 pin2 pin3 cobble_core
+xcore vdd 0 vg vr vrb li lo vcas nbias o1 ena pin0 pin1 pin2 pin3 cobble_core
 xtrim vrb 0 trim0 trim1 trim2 trim3 trim4 vdd ena trim_ladder
-xstart vdd 0 li vr vg nbias ena startup
-xpd vdd 0 en li vg vcas nbias boostpd ena powerdown
+xstart vdd 0 li vr nbias ena startup
+xpd vdd 0 en li vg vcas nbias o1 ena powerdown
 vinj lo li dc 0 ac 0
-.nodeset v(xpd.ramp_pulse)=1.2 v(xpd.ramp_boost)=1.2 v(xpd.pulse_armed)=0 v(xpd.boost_armed)=0 v(xpd.pulse_n)=1.2 v(xpd.boost_n)=1.2
-.nodeset v(vg)=0.45 v(vr)=0.45 v(li)=0.55 v(vcas)=0.65 v(nbias)=0.38 v(xcore.xamp_o1)=0.77 v(xstart.su)=0
+.nodeset v(xpd.ramp_pulse)=1.2 v(xpd.pulse_armed)=0 v(xpd.pulse_n)=1.2 v(xpd.pulse)=0
+.nodeset v(vg)=0.45 v(vr)=0.45 v(li)=0.55 v(vcas)=0.65 v(nbias)=0.38 v(o1)=0.77 v(xstart.su)=0 v(xstart.sub)=1.2
 iinj 0 li dc 0 ac 0
-
-* boost driven by the bench here, the power-down cell's own output is left open
-vboost boostdrv 0 dc 0
-rboost boostdrv boost 1k
 
 .param vdd=1.2
 vsup vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
@@ -27,7 +23,7 @@ option method=gear reltol=1e-4 chgtol=1e-16 trtol=1
 set wr_singlescale
 set wr_vecnames
 
-* tail at its normal current and boosted, at the chosen code and at both ends of the trim range
+* at the chosen code and at both ends of the trim range
 set loop_run = chosen
 .include common/loop_states.inc
 foreach end_code 0 31

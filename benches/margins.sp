@@ -5,13 +5,13 @@ cobble-bias saturation margins of the core on its schematic, outputs held at vou
 .include ../build/cells/cobble_core.spice
 .include common/dut.inc
 xloop vdd 0 pg vrep vr vrb vcas nbias ztc_loop
-xamp vdd 0 vg vr pg nbias boost ena vcas ztc_opamp
+xamp vdd 0 vg vr pg nbias o1 ena vcas ztc_opamp
 xmirror 0 vg vrep vcas ena pin0 pin1 pin2 pin3 ztc_mirror
 xtrim vrb 0 trim0 trim1 trim2 trim3 trim4 vdd ena trim_ladder
-xstart vdd 0 pg vr vg nbias ena startup
-xpd vdd 0 en pg vg vcas nbias boost ena powerdown
-.nodeset v(vg)=0.45 v(vr)=0.45 v(pg)=0.55 v(vcas)=0.6 v(nbias)=0.38 v(xamp.o1)=0.77 v(xstart.su)=0
-.nodeset v(xpd.ramp_pulse)=1.2 v(xpd.ramp_boost)=1.2 v(xpd.pulse_armed)=0 v(xpd.boost_armed)=0 v(xpd.pulse_n)=1.2 v(xpd.boost_n)=1.2
+xstart vdd 0 pg vr nbias ena startup
+xpd vdd 0 en pg vg vcas nbias o1 ena powerdown
+.nodeset v(vg)=0.45 v(vr)=0.45 v(pg)=0.55 v(vcas)=0.6 v(nbias)=0.38 v(o1)=0.77 v(xstart.su)=0 v(xstart.sub)=1.2
+.nodeset v(xpd.ramp_pulse)=1.2 v(xpd.pulse_armed)=0 v(xpd.pulse_n)=1.2 v(xpd.pulse)=0
 
 .param vdd=1.2 vout=0.8
 vsup vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})

@@ -1,4 +1,4 @@
-cobble-bias wake-up: 10 ns enable edges after 1 us, 20 ns, 100 ns, 300 ns and 1 ms of power-down
+cobble-bias wake-up: 10 ns enable edges after 1 us, 20 ns, 100 ns, 300 ns and 1 ms of power-down, after a settled power-down and first after power-on
 
 .include ../spice/cobble_bias.spice
 .include common/dut.inc
@@ -25,7 +25,7 @@ echo "$&i0 $&i1 $&i2 $&i3" >> final.txt
 
 * enable low for 1 us, 20 ns, 100 ns, 300 ns and 1 ms, with 10 ns edges
 alter @ven[pwl] = [ 0 $vcorner 5u $vcorner 5.01u 0 6.01u 0 6.02u $vcorner 11u $vcorner 11.01u 0 11.03u 0 11.04u $vcorner 16u $vcorner 16.01u 0 16.11u 0 16.12u $vcorner 21u $vcorner 21.01u 0 21.31u 0 21.32u $vcorner 26u $vcorner 26.01u 0 1026.01u 0 1026.02u $vcorner ]
-save v(en) i(vam0) i(vam1) i(vam2) i(vam3) v(xdut.pg) v(xdut.vg) v(xdut.vr) v(xdut.nbias) v(xdut.xpd.pulse_n) @n.xdut.xstart.xminj.nsg13_lv_nmos[ids]
+save v(en) i(vam0) i(vam1) i(vam2) i(vam3) v(xdut.o1) v(xdut.pg) v(xdut.vg) v(xdut.vr) v(xdut.nbias) v(xdut.xpd.pulse_n) @n.xdut.xstart.xminj.nsg13_lv_nmos[ids]
 tran 5n 1031u 0 0.5u
 set wr_singlescale
 set wr_vecnames
@@ -39,12 +39,25 @@ meas tran pre_pg_1u find v(xdut.pg) at=pre_end_1u
 meas tran pre_vg_1u find v(xdut.vg) at=pre_end_1u
 meas tran pre_vr_1u find v(xdut.vr) at=pre_end_1u
 meas tran pre_nbias_1u find v(xdut.nbias) at=pre_end_1u
+meas tran pre_o1_1u find v(xdut.o1) at=pre_end_1u
 meas tran pre_injector_1u find @n.xdut.xstart.xminj.nsg13_lv_nmos[ids] at=pre_end_1u
 meas tran pre_pg_1m find v(xdut.pg) at=pre_end_1m
 meas tran pre_vg_1m find v(xdut.vg) at=pre_end_1m
 meas tran pre_vr_1m find v(xdut.vr) at=pre_end_1m
 meas tran pre_nbias_1m find v(xdut.nbias) at=pre_end_1m
+meas tran pre_o1_1m find v(xdut.o1) at=pre_end_1m
 meas tran pre_injector_1m find @n.xdut.xstart.xminj.nsg13_lv_nmos[ids] at=pre_end_1m
+
+* from the operating point with enable low, where every node has settled: enable at 1 us
+alter @ven[pwl] = [ 0 0 1u 0 1.01u $vcorner ]
+tran 5n 6u 0 0.5u
+wrdata wake_settled.txt v(en) i(vam0) i(vam1) i(vam2) i(vam3)
+
+* first enable after power-on: supply ramp over 10 us with enable low, enable at 12 us
+alter @vsup[pwl] = [ 0 0 10u $vcorner ]
+alter @ven[pwl] = [ 0 0 12u 0 12.01u $vcorner ]
+tran 5n 17u 0 0.5u
+wrdata wake_first.txt v(en) i(vam0) i(vam1) i(vam2) i(vam3)
 
 .endc
 

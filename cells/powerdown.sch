@@ -12,7 +12,7 @@ C {iopin.sym} -400 -210 0 0 {name=p4 lab=pg}
 C {iopin.sym} -400 -180 0 0 {name=p5 lab=vg}
 C {iopin.sym} -400 -150 0 0 {name=p6 lab=vcas}
 C {iopin.sym} -400 -120 0 0 {name=p7 lab=nbias}
-C {opin.sym} -380 -90 0 0 {name=p8 lab=boost}
+C {iopin.sym} -380 -90 0 0 {name=p8 lab=o1}
 C {opin.sym} -380 -60 0 0 {name=p9 lab=ena}
 
 T {enable buffer} -60 -120 0 0 0.4 0.4 {}
@@ -167,120 +167,73 @@ C {lab_pin.sym} 1600 870 0 1 {name=l81 lab=pulse_n}
 C {lab_pin.sym} 1600 930 0 1 {name=l82 lab=vss}
 T {wire load} 1560 950 0 0 0.2 0.2 {}
 
-T {pre-charge injectors for vcas and nbias, each sets its own current (scale w)} -60 1080 0 0 0.4 0.4 {}
+T {pre-charge of vcas} -60 1080 0 0 0.4 0.4 {}
 T {vg has no injector: one of 1.35u/2u held the replica at 40 to 76 uA for the whole pulse,
 and the outputs peaked 1.6 to 2.8 times above final; the loop's own source
 charges vg at its final current instead} -60 1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=M20 l=2u w=0.33u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=M20 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1230 0 1 {name=l87 lab=vcas}
 C {lab_pin.sym} 380 1200 0 0 {name=l88 lab=pulse_n}
 C {lab_pin.sym} 420 1170 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 420 1200 0 1 {name=l90 lab=vdd}
-T {5 uA into vcas at tt} 340 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=M21 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1230 0 1 {name=l91 lab=nbias}
-C {lab_pin.sym} 780 1200 0 0 {name=l92 lab=pulse_n}
-C {lab_pin.sym} 820 1170 0 1 {name=l93 lab=vdd}
-C {lab_pin.sym} 820 1200 0 1 {name=l94 lab=vdd}
-T {5 uA into nbias at tt} 740 1250 0 0 0.2 0.2 {}
+T {about 1 uA into the vcas diode: enough to open MNTC, while a stronger one held vcas 0.3 V high and lifted the outputs by a fifth} 340 1250 0 0 0.2 0.2 {}
 
-T {boost timer} -60 1380 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=M22 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 1 {name=l95 lab=ramp_boost}
-C {lab_pin.sym} -20 1500 0 0 {name=l96 lab=en_n}
-C {lab_pin.sym} 20 1470 0 1 {name=l97 lab=vdd}
-C {lab_pin.sym} 20 1500 0 1 {name=l98 lab=vdd}
-T {charger, half of M9,
-sets the boost with C6} -60 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=M23 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1470 0 1 {name=l99 lab=ramp_boost}
-C {lab_pin.sym} 380 1500 0 0 {name=l100 lab=en_n}
-C {lab_pin.sym} 420 1530 0 1 {name=l101 lab=vss}
-C {lab_pin.sym} 420 1500 0 1 {name=l102 lab=vss}
-T {reset, as M10} 340 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1500 0 0 {name=M24 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1530 0 1 {name=l103 lab=ramp_boost}
-C {lab_pin.sym} 780 1500 0 0 {name=l104 lab=boost_armed}
-C {lab_pin.sym} 820 1470 0 1 {name=l105 lab=vdd}
-C {lab_pin.sym} 820 1500 0 1 {name=l106 lab=vdd}
-T {keeper, as M11} 740 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1500 0 0 {name=C6 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1470 0 1 {name=l107 lab=ramp_boost}
-C {lab_pin.sym} 1200 1530 0 1 {name=l108 lab=vss}
-T {300 fF: boost 0.9 us at tt,
-scale the area to retime} 1140 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1500 0 0 {name=C7 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1600 1470 0 1 {name=l109 lab=ramp_boost}
-C {lab_pin.sym} 1600 1530 0 1 {name=l110 lab=vss}
-T {wire load} 1560 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=M25 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 1530 0 1 {name=l111 lab=boost_armed}
-C {lab_pin.sym} 1980 1500 0 0 {name=l112 lab=ramp_boost}
-C {lab_pin.sym} 2020 1470 0 1 {name=l113 lab=vdd}
-C {lab_pin.sym} 2020 1500 0 1 {name=l114 lab=vdd}
-T {trip detector, as M12} 1940 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1500 0 0 {name=M26 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 1470 0 1 {name=l115 lab=boost_armed}
-C {lab_pin.sym} 2380 1500 0 0 {name=l116 lab=ramp_boost}
-C {lab_pin.sym} 2420 1530 0 1 {name=l117 lab=boost_tail}
-C {lab_pin.sym} 2420 1500 0 1 {name=l118 lab=vss}
-T {as M13} 2340 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1500 0 0 {name=M27 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 1470 0 1 {name=l119 lab=boost_tail}
-C {lab_pin.sym} 2780 1500 0 0 {name=l120 lab=ramp_boost}
-C {lab_pin.sym} 2820 1530 0 1 {name=l121 lab=vss}
-C {lab_pin.sym} 2820 1500 0 1 {name=l122 lab=vss}
-T {as M14} 2740 1550 0 0 0.2 0.2 {}
 
-T {boost gate and driver} -60 1680 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 1 {name=l123 lab=boost_n}
-C {lab_pin.sym} -20 1800 0 0 {name=l124 lab=ena}
-C {lab_pin.sym} 20 1830 0 1 {name=l125 lab=boost_stack}
-C {lab_pin.sym} 20 1800 0 1 {name=l126 lab=vss}
-T {as M15} -60 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1800 0 0 {name=M29 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1770 0 1 {name=l127 lab=boost_stack}
-C {lab_pin.sym} 380 1800 0 0 {name=l128 lab=boost_armed}
-C {lab_pin.sym} 420 1830 0 1 {name=l129 lab=vss}
-C {lab_pin.sym} 420 1800 0 1 {name=l130 lab=vss}
-T {as M15} 340 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1800 0 0 {name=M30 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1830 0 1 {name=l131 lab=boost_n}
-C {lab_pin.sym} 780 1800 0 0 {name=l132 lab=ena}
-C {lab_pin.sym} 820 1770 0 1 {name=l133 lab=vdd}
-C {lab_pin.sym} 820 1800 0 1 {name=l134 lab=vdd}
-T {as M17} 740 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=M31 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1830 0 1 {name=l135 lab=boost_n}
-C {lab_pin.sym} 1180 1800 0 0 {name=l136 lab=boost_armed}
-C {lab_pin.sym} 1220 1770 0 1 {name=l137 lab=vdd}
-C {lab_pin.sym} 1220 1800 0 1 {name=l138 lab=vdd}
-T {as M17} 1140 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1800 0 0 {name=M32 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1770 0 1 {name=l139 lab=boost}
-C {lab_pin.sym} 1580 1800 0 0 {name=l140 lab=boost_n}
-C {lab_pin.sym} 1620 1830 0 1 {name=l141 lab=vss}
-C {lab_pin.sym} 1620 1800 0 1 {name=l142 lab=vss}
-T {drives the tail switch gate
-and the wire in a few ns} 1540 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1800 0 0 {name=M33 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 1830 0 1 {name=l143 lab=boost}
-C {lab_pin.sym} 1980 1800 0 0 {name=l144 lab=boost_n}
-C {lab_pin.sym} 2020 1770 0 1 {name=l145 lab=vdd}
-C {lab_pin.sym} 2020 1800 0 1 {name=l146 lab=vdd}
-T {l 0.3u for leakage} 1940 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 1800 0 0 {name=C8 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2400 1770 0 1 {name=l147 lab=boost}
-C {lab_pin.sym} 2400 1830 0 1 {name=l148 lab=vss}
-T {wire load to the op-amp tail} 2360 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2600 1800 0 0 {name=C9 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 2600 1770 0 1 {name=l201 lab=pulse_armed}
 C {lab_pin.sym} 2600 1830 0 1 {name=l202 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2800 1800 0 0 {name=C10 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2800 1770 0 1 {name=l203 lab=boost_armed}
-C {lab_pin.sym} 2800 1830 0 1 {name=l204 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3000 1800 0 0 {name=C11 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 3000 1770 0 1 {name=l205 lab=boost_n}
-C {lab_pin.sym} 3000 1830 0 1 {name=l206 lab=vss}
-T {trip detector and gate nodes, short local wires} 2560 1850 0 0 0.2 0.2 {}
+T {trip detector, short local wire} 2540 1850 0 0 0.2 0.2 {}
+T {o1 hold and pre-charge} -60 1380 0 0 0.4 0.4 {}
+T {the replica MOR is M6 eight times over at its finger width, fed from RPRE during the pulse: o1 starts 10 to 30 mV from its working value and the loop takes it from there} -60 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1550 0 0 {name=MOPU l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1580 0 1 {name=l901 lab=o1}
+C {lab_pin.sym} -20 1550 0 0 {name=l902 lab=ena}
+C {lab_pin.sym} 20 1520 0 1 {name=l903 lab=vdd}
+C {lab_pin.sym} 20 1550 0 1 {name=l904 lab=vdd}
+T {holds o1 at vdd in power-down, weak so that a 20 ns power-down leaves o1 where it was} -60 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1550 0 0 {name=MPIP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1580 0 1 {name=l905 lab=pulse}
+C {lab_pin.sym} 380 1550 0 0 {name=l906 lab=pulse_n}
+C {lab_pin.sym} 420 1520 0 1 {name=l907 lab=vdd}
+C {lab_pin.sym} 420 1550 0 1 {name=l908 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1700 0 0 {name=MPIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1670 0 1 {name=l909 lab=pulse}
+C {lab_pin.sym} 380 1700 0 0 {name=l910 lab=pulse_n}
+C {lab_pin.sym} 420 1730 0 1 {name=l911 lab=vss}
+C {lab_pin.sym} 420 1700 0 1 {name=l912 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1550 0 0 {name=MSS l=0.4u w=24u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1580 0 1 {name=l913 lab=sr}
+C {lab_pin.sym} 780 1550 0 0 {name=l914 lab=pulse_n}
+C {lab_pin.sym} 820 1520 0 1 {name=l915 lab=vdd}
+C {lab_pin.sym} 820 1550 0 1 {name=l916 lab=vdd}
+T {thick oxide: a thin-oxide switch leaked 19 nA into the idle replica at ff and 110 C, which reached o1 through MSO and moved the loop by 1.3 mV} 740 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1550 0 0 {name=MOR l=1u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1580 0 1 {name=l917 lab=xr}
+C {lab_pin.sym} 1180 1550 0 0 {name=l918 lab=xr}
+C {lab_pin.sym} 1220 1520 0 1 {name=l919 lab=sr}
+C {lab_pin.sym} 1220 1550 0 1 {name=l920 lab=vdd}
+T {16 fingers of 10 um: 8 uA at tt, a 0.2 us pre-charge of the 4.5 pF on o1} 1140 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1550 0 0 {name=MSO l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1580 0 1 {name=l921 lab=o1}
+C {lab_pin.sym} 1580 1550 0 0 {name=l922 lab=pulse_n}
+C {lab_pin.sym} 1620 1520 0 1 {name=l923 lab=xr}
+C {lab_pin.sym} 1620 1550 0 1 {name=l924 lab=vdd}
+T {joins o1 to the replica during the pulse} 1540 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 1550 0 0 {name=RPRE w=0.5e-6 l=180e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 1520 0 1 {name=l925 lab=xr}
+C {lab_pin.sym} 2000 1580 0 1 {name=l926 lab=yr}
+T {94 kOhm: the replica current is about 0.7 times M6 times eight at tt, 0.6 to 1.1 over the corners} 1940 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1550 0 0 {name=MSR l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1520 0 1 {name=l927 lab=yr}
+C {lab_pin.sym} 2380 1550 0 0 {name=l928 lab=pulse}
+C {lab_pin.sym} 2420 1580 0 1 {name=l929 lab=vss}
+C {lab_pin.sym} 2420 1550 0 1 {name=l930 lab=vss}
+T {thick oxide as well, so that the idle replica floats at o1 and MSO sees no V_DS} 2340 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 1550 0 0 {name=C12 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2800 1520 0 1 {name=l931 lab=o1}
+C {lab_pin.sym} 2800 1580 0 1 {name=l932 lab=vss}
+T {wire load of o1 from the core} 2760 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3000 1550 0 0 {name=C13 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 3000 1520 0 1 {name=l933 lab=xr}
+C {lab_pin.sym} 3000 1580 0 1 {name=l934 lab=vss}
+T {wire load} 2960 1600 0 0 0.2 0.2 {}

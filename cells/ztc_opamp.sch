@@ -6,14 +6,13 @@ S {}
 E {}
 T {out rises with inp: o1 rises with inp, so M6 and the NMOS mirror carry less and the diode MPD lets out rise} 0 -300 0 0 0.25 0.25 {}
 T {out is the gate of the diode MPD, so the sources' V_SG is set by a current and out follows vdd by itself} 0 -275 0 0 0.25 0.25 {}
-T {boost high adds M5B to the tail (0.5 uA to 1 uA)} 0 -250 0 0 0.25 0.25 {}
 C {iopin.sym} -200 -120 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -100 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 -80 0 0 {name=p3 lab=inp}
 C {ipin.sym} -200 -60 0 0 {name=p4 lab=inn}
 C {opin.sym} -200 -40 0 0 {name=p5 lab=out}
 C {ipin.sym} -200 -20 0 0 {name=p6 lab=nbias}
-C {ipin.sym} -200 0 0 0 {name=p7 lab=boost}
+C {iopin.sym} -200 0 0 0 {name=p7 lab=o1}
 C {ipin.sym} -200 20 0 0 {name=p8 lab=en}
 C {ipin.sym} -200 40 0 0 {name=p9 lab=vcas}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=M1 l=2u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -44,33 +43,6 @@ C {lab_pin.sym} 60 300 0 0 {name=l18 lab=nbias}
 C {lab_pin.sym} 100 330 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 100 300 0 1 {name=l20 lab=vss}
 T {0.5 uA, a quarter of the 2 uA nbias diode} 20 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 300 0 0 {name=M5B l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 270 270 0 1 {name=l21 lab=tail}
-C {lab_pin.sym} 230 300 0 0 {name=l22 lab=nbb}
-C {lab_pin.sym} 270 330 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 270 300 0 1 {name=l24 lab=vss}
-T {0.5 uA added while boost is high: twice the tail, since three times with a 2 um RZ left 42 deg boosted at tt} 190 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MSB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 270 0 1 {name=l25 lab=nbias}
-C {lab_pin.sym} 380 300 0 0 {name=l26 lab=boost}
-C {lab_pin.sym} 420 330 0 1 {name=l27 lab=nbb}
-C {lab_pin.sym} 420 300 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 550 300 0 0 {name=MSB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 570 270 0 1 {name=l29 lab=nbb}
-C {lab_pin.sym} 530 300 0 0 {name=l30 lab=boostb}
-C {lab_pin.sym} 570 330 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 570 300 0 1 {name=l32 lab=vss}
-T {minimum switches, they carry no dc current} 400 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 200 0 0 {name=MIBP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 230 0 1 {name=l33 lab=boostb}
-C {lab_pin.sym} 680 200 0 0 {name=l34 lab=boost}
-C {lab_pin.sym} 720 170 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 720 200 0 1 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=MIBN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 270 0 1 {name=l37 lab=boostb}
-C {lab_pin.sym} 680 300 0 0 {name=l38 lab=boost}
-C {lab_pin.sym} 720 330 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 720 300 0 1 {name=l40 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 850 200 0 0 {name=MIEP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 870 230 0 1 {name=l57 lab=enb}
 C {lab_pin.sym} 830 200 0 0 {name=l58 lab=en}
@@ -84,23 +56,23 @@ C {lab_pin.sym} 870 300 0 1 {name=l64 lab=vss}
 C {sg13g2_pr/rppd.sym} 300 -150 0 0 {name=RZ w=1e-6 l=30e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -180 0 1 {name=l65 lab=o1}
 C {lab_pin.sym} 300 -120 0 1 {name=l66 lab=nz}
-T {30 um: with the 4.5 pF capacitor, the zero keeps the boosted margin above 60 deg on the schematic} 330 -150 0 0 0.2 0.2 {}
+T {30 um: with the 4.5 pF capacitor, the zero keeps the margin near 60 deg on the schematic} 240 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 450 -150 0 0 {name=CC model=cap_cmim w=55e-6 l=55e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 450 -180 0 1 {name=l67 lab=nz}
 C {lab_pin.sym} 450 -120 0 1 {name=l68 lab=vdd}
-T {4.5 pF to vdd: the dominant pole, and o1 keeps the V_SG of M6 through a supply step} 480 -150 0 0 0.2 0.2 {}
+T {4.5 pF to vdd: the dominant pole, and o1 keeps the V_SG of M6 through a supply step; the power-down cell pre-charges o1 on the enable edge} 390 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=MS6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -70 0 1 {name=l200 lab=s6}
 C {lab_pin.sym} 380 -100 0 0 {name=l201 lab=enb}
 C {lab_pin.sym} 420 -130 0 1 {name=l202 lab=vdd}
 C {lab_pin.sym} 420 -100 0 1 {name=l203 lab=vdd}
 T {switch, opens the second stage in power-down} 360 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M6 l=1u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M6 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l204 lab=nd}
 C {lab_pin.sym} 380 0 0 0 {name=l205 lab=o1}
 C {lab_pin.sym} 420 -30 0 1 {name=l206 lab=s6}
 C {lab_pin.sym} 420 0 0 1 {name=l207 lab=vdd}
-T {10 times M4 in W/L: 2.5 uA at the balanced o1, so o1 sits at d1 at every supply} 440 0 0 0 0.2 0.2 {}
+T {two 10 um fingers, as drawn: the pre-charge replica in the power-down cell copies the finger width} 340 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 150 0 0 {name=MND l=2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 120 0 1 {name=l208 lab=nd}
 C {lab_pin.sym} 380 150 0 0 {name=l209 lab=nd}

@@ -217,10 +217,33 @@ Mismatch rose with the new stack
 
 The match bench's pair sigma at tt went from 0.45% to 0.63% on the extracted core (30 samples, fixed seed), so the 0.5% stretch bar is missed while the 1% row holds. The units went from 4.5 um to 4.7 um wide and the switches moved to the unit sources, neither of which should cost matching, and the cause has not been found yet.
 
+Slow first wake-up, start-up dwell and a limit cycle of the injector
+--------------------------------------------------------------------
+
+A review run of the function bench with the outputs saved from the enable edge found that the first enable after power-on took 3.0 to 6.1 us to settle within 1% at the five corners, against the 2 us of the wake-up row, which the wake bench never set. After 10 ms of power-down at ff_wcs_hot_low the next wake-up took 1.65 us, and start-up after a 1 us supply ramp took 3.1 to 7.1 us (9.07 us at fs_hot_low). The waveforms gave one cause. The first-stage output o1 had no DC path in power-down, a supply ramp pulled it to vdd through the compensation capacitor, and it drifted by 0.23 V in 10 ms at 110 C. With M6 off the start-up injector alone carried the loop, and the op-amp's tail, biased from the loop, brought o1 down at about 0.08 V/us. Meanwhile the injector and its release device MREL formed a second loop on vr that oscillated at about 12 MHz at tt, slow_cold and ss_bcs_cold. At ff_wcs_hot_low MREL already beat the pull-up at vr = 42 mV, so the injector stopped with the outputs at 2 uA.
+
+o1 is now a port of the core. In power-down a weak PMOS in the power-down cell holds it at vdd. During the one-shot pulse on the enable edge o1 is tied through MSO to MOR, a diode-connected copy of M6 eight times over at its drawn finger width, fed through RPRE (94 kOhm). The pulse also feeds about 1 uA into the vcas diode. The start-up injector is 0.3 um by 4 um (5 to 15 uA at full drive), its release device MREL is 2 um by 2 um and releases at vr = 0.14 to 0.33 V (a DC sweep of the cell at the five MOS corners, 0 and 110 C, 1.08 and 1.32 V), and MHYS with MREL2 latches the release until vr falls by another 44 to 56 mV. The nbias pre-charge, the vg feed of the start-up cell and the tail boost with its timer are gone. Trials on the schematic core, read on the wake-up after a settled power-down, the first enable after power-on and the 1 us supply ramp at the five corners and at ff_bcs_cold_high and ss_wcs_hot_low:
+
+#. Replica held on o1 by the start-up latch until vr reached the release level, with MREL 4 um by 5 um: at slow_cold the replica's current did not lift vr to the release level, and the outputs stayed 42% low for good. With MREL 8 um the op-amp pulled o1 against the replica while it was held, and the outputs overshot by 21% at fast_hot and by 31% at ss_bcs_cold when the boost ran on after the release.
+#. Replica held for the pulse, with the old vcas pre-charge (0.33 um by 2 um): vcas sat at 0.76 V against 0.47 V working at fast_hot, the replica's level shift lifted vg with it, and the outputs ran 23% high through the pulse and peaked 40% high.
+#. No vcas pre-charge: MNTC stayed off until pg fell, o1 wound down in the meantime, and the outputs peaked 44 to 87% high.
+#. Tail boost after the pulse: the cold corners overshot by 18 to 28%. Without the boost the peak was 9% at most, so the boost went out.
+#. A 30 to 60 kOhm resistor between o1 and the replica, so that the op-amp could correct o1 during the pulse: wake-up up to 2.4 us and fast_hot still 17 to 26% high.
+#. A replica of single 20 um fingers carried 0.6 times the current of the schematic's M6, because the kit models a 20 um finger at about 0.6 times the current of two 10 um fingers at the same bias. The drawn M6 has two 10 um fingers, so the replica has 10 um fingers and the schematic's M6 now has two, as in the layout.
+#. MREL 8 um by 5 um with MREL2 16 um by 5 um put about 0.9 pF on vr. The loop's phase margin fell to 42 deg at tt, below the 45 deg row, and the full-range step rose to 8.5%. At 1 um length the margin was 70.7 to 79.5 deg, and with the final 2 um long MREL and MREL2 (12 um2 of gate on vr) it is 68.0 to 78.6 deg.
+#. Thin-oxide source and sink switches on the idle replica leaked 19 nA into it at ff and 110 C, which reached o1 through MSO (15 nA). make crossings then found a loop error of 2.03 mV and 60.5 ppm/C at ff_bcs_cold_high. With thick-oxide MSS and MSR the idle replica floats at o1, MSO leaks 2.4 nA, and the figures are 0.70 mV and 28.5 ppm/C.
+#. MREL 2 um by 1 um (release at 0.12 to 0.32 V): a 10 us supply ramp at ff_wcs_hot_low, run once with signoff sim, let MREL win at vr = 0.07 V while the ramp was still low. su rose only to 0.25 V, so the injector gave almost nothing, and the loop came up on its own from 25% of its current after the ramp, 2.30 us after the supply reached 95%. At 2 um length MREL releases 15 to 25 mV higher, su reaches 0.3 V until the loop conducts, and the same ramp settles in 1.81 us; the wake-up figures moved by less than 0.02 us.
+
+With the weaker injector, a start-up release device with its gate on vss (the old planted fault, run on a copy) gave 4.8% on the function bench at tt, inside the 5% of function_tt, and 9.1% at fast_hot. The fault was replaced by precharge_held, in which the replica's switches take the enable instead of the pulse and hold o1 on the replica (function_tt 7.9% at tt in the sign-off run).
+
+In the sign-off run (signoff run signoff/cobble_bias.toml in the checkout, extracted core, other cells schematic) the wake-up is 0.51 to 1.17 us over every power-down time at the five corners, with the first enable after power-on at 0.59 to 1.17 us and the settled power-down at 0.59 to 1.17 us, and the peak is 6.1% at most (fast_hot). Start-up after the 1 us ramp takes 0.38 to 0.94 us, and the outputs are settled when the 100 us ramp reaches 95%. A 10 us ramp, run once with `signoff sim signoff/cobble_bias.toml startup --at tramp=10u` at the five corners, settles 0 us (tt, fast_hot), 1.08 us (ss_bcs_cold), 1.51 us (slow_cold) and 1.81 us (ff_wcs_hot_low) after the supply reaches 95%; The waveforms of that run, read with o1, su and the outputs saved, show su rising once and falling once at tt, slow_cold and ss_bcs_cold, and staying below 0.3 V at the two hot corners. At slow_cold and ss_bcs_cold the outputs rise with the supply and stand at 53 to 54% of their final current when it reaches 95%, with su still high; su falls 0.1 to 0.4 us after the ramp ends and the outputs settle about 0.6 us later without overshoot. At ff_wcs_hot_low the loop comes up on its own from 25% after the ramp ends. The loop's phase margin is 68.0 deg at worst (ss_bcs_cold, code 0), and the core alone has 76.6 deg.
+
+The waveforms of every wake case and of both supply ramps were rerun from the run folders of the sign-off run and of make crossings with o1, su, pg, vr, vg, vcas, nbias and the pulse saved, at the five corners and at the six crossings, and read one by one. No run shows a limit cycle. In every case but one su rises once (on the enable edge, or during the ramp) and falls once, and the outputs approach their final value without a second peak. The exception is fs_cold_high after 1 ms of power-down, after a settled power-down and at the first enable: vr reaches 0.38 V and releases su 0.11 us after the edge, falls to 0.14 V as pg rises before the op-amp holds it, which is below the latch's return level of about 0.22 V, and su comes back for 40 ns before it releases for good. The outputs settle within 0.71 us there. A return level that low would need, by an estimate from the subthreshold slope, a latch device about 70 times MREL on vr, or a latch that only the enable resets, which would leave the injector off after a brown-out, and neither was tried. The pulse lasts 0.19 to 0.54 us over the corners and crossings (0.28 to 0.44 us at the five corners), and at its end in the wake cases o1 stands 3 to 30 mV above its working value with the outputs at 62 to 102% of their final current. The loop then takes the rest in 0.2 to 0.8 us; at fast_hot the replica leaves the outputs 2% high and they ring once by 2 to 6%. The slowest cases are ff_wcs_hot_low and ss_wcs_hot_low, where the pulse is longest and the outputs sit at 65 to 70% until it ends. During the 100 us ramps at ff_wcs_hot_low and fast_hot su stays below half the supply and the loop starts on its own; at the other corners and crossings su rises once at 23 to 53 us and falls once 5 to 28 us later. At the falling enable edge the outputs jump to 24 to 30 uA for less than 2 ns (about 15 fC) at the five corners, read in the wake bench's off-time cases; no row covers that edge and its cause was not traced.
+
 Crossings outside CI
 --------------------
 
-make crossings runs the function, trimmed, supply, margins, wake, powerdown, active, loop, startup and supply_step benches at sf_hot_low (sf, 1.08 V, 110 C), sf_cold_high (sf, 1.32 V, 0 C), fs_hot_low, fs_cold_high, ss_wcs_hot_low (ss, wcs passives, 1.08 V, 110 C) and ff_bcs_cold_high (ff, bcs passives, 1.32 V, 0 C), with the typical passives where none are named. The run below is the one after the loop was resized to regulate at every code (Loop out of regulation at code 31), on the extracted core with the other cells on their schematics, without mismatch samples. Every run gave a value. Two rows are missed, the 100 mV steps (4.05% at sf_cold_high) and the brown-out peak (39 to 231%), and both are on signoff/pending. The output cascode at ss_wcs_hot_low, 15.4 mV in the run before, now keeps its 20 mV. Start-up at fs_hot_low after the 1 us ramp meets the 10 us row by only 0.17 us. In the run before the last change of the first-stage loads the boosted loop settled in a high-current state at fs_hot_low and ss_wcs_hot_low, so no phase margin could be read there (Loop out of regulation at code 31), and start-up took 11.9 us at fs_hot_low.
+make crossings runs the function, trimmed, supply, margins, wake, powerdown, active, loop, startup and supply_step benches at sf_hot_low (sf, 1.08 V, 110 C), sf_cold_high (sf, 1.32 V, 0 C), fs_hot_low, fs_cold_high, ss_wcs_hot_low (ss, wcs passives, 1.08 V, 110 C) and ff_bcs_cold_high (ff, bcs passives, 1.32 V, 0 C), with the typical passives where none are named. The run below is the one on the circuit as it stands, with the o1 pre-charge and the 2 um long release devices (Slow first wake-up, start-up dwell and a limit cycle of the injector), on the extracted core with the other cells on their schematics, without mismatch samples. Every run gave a value. Two rows are missed, the 100 mV steps (3.26 to 4.68%, 4.68% at sf_cold_high) and the brown-out peak (41 to 242%), and both are on signoff/pending. The wake-up now includes the first enable after power-on and a settled power-down, and start-up after the 1 us ramp takes 1.17 us at worst, against 9.83 us at fs_hot_low in the run before the pre-charge. The enable overshoot is 14.0% at ff_bcs_cold_high, after 20 ns of power-down, against 11.4% in the run before the pre-charge. Its waveform shows vcas lifted to 0.68 V by its pre-charge against 0.57 V working, pg down to 0.76 V against 0.81 V working after the injector lets go, and vr up to 0.53 V against 0.41 V, so the outputs stand highest at the end of the pulse and the loop brings them back within 0.15 us.
 
 .. list-table::
    :header-rows: 1
@@ -229,16 +252,16 @@ make crossings runs the function, trimmed, supply, margins, wake, powerdown, act
      - Worst at the crossings
      - Where
    * - function
-     - 0.97%
+     - 0.96%
      - fs_hot_low
    * - iout_trimmed (outputs at 0.55 and 0.8 V)
-     - 1.09%
+     - 1.04%
      - fs_hot_low, 1.08 V, 0.8 V
    * - iout_trimmed_high_vout (outputs at 1.0 V)
-     - 1.27%
+     - 1.22%
      - fs_hot_low, 1.08 V
    * - tempco, tempco_50
-     - 41.9 ppm/C
+     - 28.6 ppm/C
      - ff_bcs_cold_high, 1.08 V, 0.8 V
    * - supply
      - 0.21%
@@ -247,16 +270,16 @@ make crossings runs the function, trimmed, supply, margins, wake, powerdown, act
      - 22.5 mV
      - ff_bcs_cold_high, 1.08 V, 0.55 V
    * - loop_error
-     - 0.29 mV
-     - ff_bcs_cold_high, 1.08 V
-   * - wakeup
-     - 1.04 us
+     - 0.85 mV
+     - fs_hot_low, 1.08 V
+   * - wakeup (every power-down time, first enable, settled power-down)
+     - 1.36 us
      - ss_wcs_hot_low
    * - wake_overshoot
-     - 11.4%
-     - ff_bcs_cold_high
+     - 14.0%
+     - ff_bcs_cold_high, 20 ns off
    * - pd_supply (supply and pins)
-     - 77.6 nA
+     - 66.0 nA
      - fs_hot_low
    * - pd_output, pd_output_unpowered
      - 0.70 nA, 0.70 nA
@@ -265,19 +288,19 @@ make crossings runs the function, trimmed, supply, margins, wake, powerdown, act
      - 37.4 uA
      - fs_hot_low
    * - stability (chosen code and codes 0 and 31)
-     - 55.4 deg
+     - 67.2 deg
      - ff_bcs_cold_high
-   * - startup
-     - 9.83 us
-     - fs_hot_low, 1 us ramp
+   * - startup, startup_2us
+     - 1.17 us
+     - ss_wcs_hot_low, 1 us ramp
    * - step_dev (missed)
-     - 4.05%
+     - 4.68%
      - sf_cold_high
    * - fullstep_dev
-     - 5.56%
+     - 6.96%
      - sf_cold_high
    * - brownout_peak (missed)
-     - 231%
+     - 242%
      - sf_cold_high
 
 Port lists changed from the architecture
@@ -290,20 +313,20 @@ Port lists changed from the architecture
      - Ports now
      - Added, and why
    * - cobble_core
-     - vdd vss vg vr vrb pg amp_out vcas nbias boost ena iout0..iout3
-     - boost for the tail boost, ena (the buffered enable) for the op-amp's sink bias and the mirror's leg switches, amp_out and pg apart so that the loop can be cut at the drawn core
+     - vdd vss vg vr vrb pg amp_out vcas nbias o1 ena iout0..iout3
+     - o1 for its pre-charge from the power-down cell, ena (the buffered enable) for the op-amp's second stage and the mirror's leg switches, amp_out and pg apart so that the loop can be cut at the drawn core
    * - ztc_opamp
-     - vdd vss inp inn out nbias boost en
-     - boost switches the extra tail device, en enables the sink bias that does not follow pg
+     - vdd vss inp inn out nbias o1 en vcas
+     - o1 brings the first-stage output out for its pre-charge, en opens the second stage in power-down, vcas biases the output stage's cascode
    * - ztc_mirror
-     - vss vg vcas en iout0..iout3
+     - vss vg vrep vcas en iout0..iout3
      - en drives the thick-oxide leg switches, from the buffered enable ena
    * - startup
-     - vdd vss pg vr vg nbias en
-     - vg and nbias receive the start-up injection that wakes a dead first stage
+     - vdd vss pg vr nbias en
+     - nbias receives the start-up feed that runs the op-amp's tail before pg falls
    * - powerdown
-     - vdd vss en pg vg vcas nbias boost ena
-     - boost is the timed boost pulse from the enable edge, ena the buffered enable for every other block
+     - vdd vss en pg vg vcas nbias o1 ena
+     - o1 is held at vdd in power-down and pre-charged from a replica diode on the enable edge, ena is the buffered enable for every other block
    * - trim_ladder
      - vrb vss trim0..trim4 vdd ena
      - each bit is gated by ena, so the pins see only small logic gates in power-down

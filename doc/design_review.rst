@@ -24,7 +24,7 @@ Findings on the architecture
      - A Miller capacitor sized without the plant gain needs about 25 pF at 1 uA per input device, and slews at 0.08 V/us.
      - blocks wakeup
      - The pair runs at 0.25 uA a side with a 3 pF cap_cmim, and the tail is boosted tenfold during wake-up. The loop is stable in both states.
-     - loop bench, tail at normal and boosted current (pm_deg is the smaller margin).
+     - loop bench (the boosted state went with the boost, row W4).
    * - 3
      - The trim ladder sized without the loop factor k gives +33% to -30% and a worst residue of +-1.4%.
      - risks iout_trimmed
@@ -82,7 +82,7 @@ Cases from the second review
      - The tail boost has no control signal and no detector, so neither block would build it.
      - blocks wakeup
      - ztc_opamp and cobble_core have a boost port. The power-down cell drives it high for a timed pulse from the enable edge (0.6 to 1.7 us over the corners of the block bench).
-     - loop bench forces both states. wake bench.
+     - wake bench. The boost and its port were taken out later (row W4).
    * - R3
      - Re-trimming at each output voltage hides the compliance error.
      - risks iout_trimmed
@@ -152,7 +152,7 @@ The first cut met every locked row at the three corners on the schematic. A revi
      - The planted release-on-vg fault is caught by no row.
      - a planted fault that proves nothing
      - Replaced by a start-up release device with its gate on vss, so the injector is never released. A release on vg was tried on a copy in the first cut and still woke within 1.18 us, because nbias is pre-charged too, so it was dropped. The layout fault leaves out the mirror's guard ring and ties.
-     - [[fault]] startup_never_released (function_tt) in signoff/cobble_bias.toml, [[fault]] mirror_ties_missing (measure.layout_rules) in signoff/cobble_core.toml.
+     - [[fault]] mirror_ties_missing (measure.layout_rules) in signoff/cobble_core.toml. The start-up fault was replaced by [[fault]] precharge_held (function_tt) in signoff/cobble_bias.toml (row W5).
    * - C9
      - Every enable edge overshoots. The pre-charge holds vg at 0.62 to 0.73 V for about 300 ns, and the outputs peak at 2.6 to 3.8 times their final 20 uA after 20 ns to 1 ms of power-down. A clock generator or converter waking on this bias sees the spike, and the wakeup row only looks at the 1% band.
      - risks the next stage
@@ -197,7 +197,7 @@ A review of the signed-off design read the netlists, the drawn core and the wave
      - Holding pg with capacitance costs the loop: about 5 pF for a 5% full-range figure takes the margin to about 43 deg.
      - breaks stability or wakeup
      - No capacitance on pg, vcas or nbias. The low-impedance drive of S1 holds pg, and the loop was checked again with it.
-     - loop bench and the stability_core row of signoff/cobble_core.toml, tail normal and boosted. supply_step, wake and startup benches at every corner.
+     - loop bench and the stability_core row of signoff/cobble_core.toml. supply_step, wake and startup benches at every corner.
 
 Cases from the review of the supply mend
 ----------------------------------------
@@ -227,9 +227,49 @@ A review of the supply mend ran the margins deck at ss with bcs passives at both
      - With the stronger sources and without the cascode on MNT, the boosted operating point of the loop bench settled in a second state with vr at 0.91 V and 99 uA per output. The tail, biased from the loop, grows with the loop current, and the 1 um loads M3 and M4 then pull d1 down to the tail, so the pair sits in triode and o1 stays low.
      - blocks start-up and regulation
      - M3 and M4 are 2 um by 1 um and M6 20 um by 1 um, four times the old W/L at the same ratio, so the pair keeps its drain voltage at a tail several times its normal current. MNTC limits the output stage's current as before.
-     - loop bench at the chosen code and at codes 0 and 31, tail normal and boosted, every corner, and in make crossings, where 2 um long loads still let the state form at fs_hot_low and ss_wcs_hot_low. A tail bias that does not depend on the loop is not built yet.
+     - loop bench at the chosen code and at codes 0 and 31, every corner, and in make crossings, where 2 um long loads still let the state form at fs_hot_low and ss_wcs_hot_low. The boosted state is gone with the boost (row W4).
    * - L4
      - The phase margin was checked only at the chosen code. The trim search and the model use codes 0 and 31, where the loop current and so the plant gain differ by up to a factor of two.
      - risks stability
      - The compensation capacitor is 55 um square (4.5 pF) with a 30 um RZ.
-     - loop bench at codes 0 and 31 as well, tail normal and boosted. pm_deg is the least of the six states.
+     - loop bench at codes 0 and 31 as well. pm_deg is the least of the three states.
+
+Cases from the review of the start-up and the first wake-up
+-----------------------------------------------------------
+
+A review of the design that regulates at every code reran the function bench with the outputs read from the enable edge, held a power-down for 10 ms, and read the start-up waveforms. No bench had set the first enable after power-on or a settled power-down. The cases below changed the op-amp, the start-up cell and the power-down cell, and took out the tail boost that rows 1, 2, R2, R5, C2, T5, L3 and L4 mention.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The first enable after power-on settles in 3.0 to 6.1 us at the five corners. The supply ramp pulls o1 to vdd through the compensation capacitor, M6 is off, and the op-amp's tail, biased from the loop, brings o1 down at 0.08 V/us. The function bench passes because it reads the current 17 us after the edge.
+     - breaks wakeup
+     - o1 is a port of the core, held at vdd in power-down by a weak PMOS and tied during the enable pulse to a diode-connected copy of M6 (eight times, at its drawn finger width) fed through an rppd resistor. At the end of the pulse o1 is 3 to 30 mV from its working value.
+     - wake bench, first enable after a 10 us supply ramp with en low (settle_first_us), under the wakeup and wake_overshoot rows at every corner, and in make crossings.
+   * - W2
+     - After 10 ms of power-down at ff_wcs_hot_low o1 has drifted from 0.73 to 0.96 V and the next wake-up takes 1.65 us, against 0.82 us after the 1 ms that the wake bench used.
+     - risks wakeup
+     - The same hold and pre-charge of o1, so every node has a defined state however long the power-down.
+     - wake bench, enable from the operating point with en low (settle_settled_us), under the wakeup and wake_overshoot rows.
+   * - W3
+     - Start-up after a 1 us ramp dwells 3.1 to 7.1 us (9.07 us at fs_hot_low). The injector and its release device form a second loop on vr that oscillates at about 12 MHz, and at ff_wcs_hot_low the release device already wins at vr = 42 mV and leaves the outputs at 2 uA.
+     - risks startup, a limit cycle
+     - A latch (MHYS and MREL2) holds the release until vr falls 44 to 56 mV below the release level, which is 0.14 to 0.33 V against 0.41 to 0.50 V working. The pulse's replica sets o1, so the op-amp holds the loop when the injector lets go.
+     - startup bench after 1 us and 100 us ramps, own row startup_2us (2 us) at every corner, make crossings, and the waveforms read at every corner and crossing (design notes, Slow first wake-up, start-up dwell and a limit cycle of the injector). Not fully met: at fs_cold_high, after a power-down of 1 ms or more, su returns once for 40 ns before its final release; no run shows a further cycle.
+   * - W4
+     - The op-amp's tail takes its bias from the loop, so it has none while the loop is not running, and the tail boost after the pulse made the loop overshoot by 18 to 28% at the cold corners once o1 was pre-charged.
+     - risks wakeup and wake_overshoot
+     - Until su is released MINB feeds the tail's bias diode, and during the pulse pg and so nbias follow the replica, not the loop's error. The boost, its timer and the op-amp's boost switch are taken out. Once su is released the tail follows pg again, which is then within 40% of its working current.
+     - loop bench (one state at the chosen code and codes 0 and 31) and wake bench at every corner.
+   * - W5
+     - With the weaker injector, a start-up that is never released leaves the function row at 4.8% at tt, inside its 5%, and the planted fault aimed at function_tt no longer fails it (9.1% at fast_hot, where the injector is strongest).
+     - a planted fault that proves nothing
+     - Replaced by precharge_held, in which the replica's switches take the enable instead of the pulse, so the fault now tests the new pre-charge.
+     - [[fault]] precharge_held (function_tt) in signoff/cobble_bias.toml.

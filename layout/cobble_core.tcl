@@ -9,13 +9,11 @@ set mpb_w 4;        set mpb_l 4
 set load_w 2;       set load_l 1        ;# XM3, XM4
 set m6_w 20;        set m6_l 1;         set m6_nf 2
 set ms6_w 4;        set ms6_l 0.13
-set inv_p_w 0.6;    set inv_n_w 0.3;    set inv_l 0.13   ;# XMIEP/XMIEN, XMIBP/XMIBN
+set inv_p_w 0.6;    set inv_n_w 0.3;    set inv_l 0.13   ;# XMIEP/XMIEN
 set m5_w 0.5;       set m5_l 4
-set m5b_w 0.5;      set m5b_l 4
 set mnd_w 3;        set mnd_l 2
 set mnt_w 12;       set mnt_l 2
 set mntc_w 4;       set mntc_l 0.5
-set msb_w 0.5;      set msb_l 0.13      ;# XMSB1, XMSB2
 set mnc1_w 9;       set mnc1_l 0.5
 set mnc2_w 2.2;     set mnc2_l 5
 set mnb_w 2;        set mnb_l 4
@@ -282,7 +280,7 @@ proc row_top {names} {
 # Spines take the left margin. Right of them, bottom to top, are the mirror in its guard
 # ring, channel c0, the capacitor and resistors, c1, the PMOS row, c2, the NMOS row and c3.
 
-set spine_nets {vss vdd vg vr vrep vcas ena enb nbias nbb boost boostb}
+set spine_nets {vss vdd vg vr vrep vcas ena enb nbias}
 set spine_pitch 0.5
 set core_x0 [expr {[llength $spine_nets] * $spine_pitch + 1.5}]
 
@@ -511,7 +509,7 @@ head_riser rl2 R2 c0 nr
 # Nets reached only from below take the lowest tracks, nets reached only from above the
 # highest, and shared nets lie between, so risers from the two sides overlap only there.
 set c1_y [expr {$band_top + 0.5}]
-set c1_top [channel c1 $c1_y {vrb vr vss nz o1 vdd vhead vrep s6 vcas nbias enb boostb}]
+set c1_top [channel c1 $c1_y {vrb vr vss nz o1 vdd vhead vrep s6 vcas nbias enb}]
 foreach {name net} {rf1 vr rf8 vrb rfd0 vss rfd9 vss rz_a o1 rz_b nz rh_a vhead rh_b vr} {
     head_riser $name R1 c1 $net
 }
@@ -532,8 +530,7 @@ lappend p_devices \
     [list m6 sg13_lv_pmos $m6_w $m6_l $m6_nf] \
     [list m4 sg13_lv_pmos $load_w $load_l 1] \
     [list m3 sg13_lv_pmos $load_w $load_l 1] \
-    [list miep sg13_lv_pmos $inv_p_w $inv_l 1] \
-    [list mibp sg13_lv_pmos $inv_p_w $inv_l 1]
+    [list miep sg13_lv_pmos $inv_p_w $inv_l 1]
 set p_right [row [expr {$core_x0 + 1.0}] $p_y 0.2 $p_devices]
 set p_names [lmap device $p_devices {lindex $device 0}]
 set p_top [row_top $p_names]
@@ -546,7 +543,7 @@ foreach {name source drain drain_way gate} {
     mps_b vdd vhead down pg   mpr_b vdd vrep down pg   mpd_b vdd out up out
     pdummy2 vdd vdd down vdd   ms6 vdd s6 down enb
     m6 s6 nd up o1   m4 vdd o1 both d1   m3 vdd d1 up d1
-    miep vdd enb down ena   mibp vdd boostb down boost
+    miep vdd enb down ena
 } {
     pins_down $name S c1 $source
     if {$drain_way ne "up"} {pins_down $name D c1 $drain}
@@ -569,7 +566,7 @@ rect nwell [expr {$core_x0 - 1.0}] [expr {$p_y - 0.4}] [expr {$p_right + 0.6}] [
 
 # channel c2
 set c2_y [expr {$ntap_y + 1.6}]
-set c2_top [channel c2 $c2_y {vdd pg ena boost out enb o1 d1 nd tail vss nbias nbb nt boostb vcas vx}]
+set c2_top [channel c2 $c2_y {vdd pg ena out enb o1 d1 nd tail vss nbias nt vcas vx}]
 foreach {name gate} $p_gates {
     gate_up $name c2 $gate
 }
@@ -593,17 +590,13 @@ set bias_devices [list \
     [list mnb sg13_lv_nmos $mnb_w $mnb_l 1] \
     [list mnc2 sg13_lv_nmos $mnc2_w $mnc2_l 1] \
     [list mnc1 sg13_lv_nmos $mnc1_w $mnc1_l 1] \
-    [list mien sg13_lv_nmos $inv_n_w $inv_l 1] \
-    [list mibn sg13_lv_nmos $inv_n_w $inv_l 1] \
-    [list msb2 sg13_lv_nmos $msb_w $msb_l 1] \
-    [list msb1 sg13_lv_nmos $msb_w $msb_l 1]]
+    [list mien sg13_lv_nmos $inv_n_w $inv_l 1]]
 set stage_devices [list \
     [list mnd sg13_lv_nmos $mnd_w $mnd_l 1] \
     [list mnt sg13_lv_nmos $mnt_w $mnt_l 1] \
     [list mntc sg13_lv_nmos $mntc_w $mntc_l 1]]
 set pair_half [expr {$pair_w / 2.0}]
 set pair_devices [list \
-    [list m5b sg13_lv_nmos $m5b_w $m5b_l 1] \
     [list m5 sg13_lv_nmos $m5_w $m5_l 1] \
     [list m1_a sg13_lv_nmos $pair_half $pair_l 1] \
     [list m2_a sg13_lv_nmos $pair_half $pair_l 1] \
@@ -611,8 +604,11 @@ set pair_devices [list \
     [list m1_b sg13_lv_nmos $pair_half $pair_l 1]]
 row [expr {$core_x0 + 1.0}] $n_y $gap_n $bias_devices
 set pair_x [edge pdummy2 right]
+# The pair keeps the place it had beside a second tail device, so that its drain risers
+# stay clear of the risers of MS6, M6, M4 and M3 above it in c2.
+set pair_start [expr {$pair_x + [lindex [extent sg13_lv_nmos [mos_params 0.5 4 1]] 0] + $gap_n}]
 row [expr {$pair_x - $gap_n - [row_width $gap_n $stage_devices]}] $n_y $gap_n $stage_devices
-set n_right [row $pair_x $n_y $gap_n $pair_devices]
+set n_right [row $pair_start $n_y $gap_n $pair_devices]
 set n_names {}
 foreach device [concat $bias_devices $stage_devices $pair_devices] {
     lappend n_names [lindex $device 0]
@@ -625,11 +621,10 @@ riser $x [expr {$ptap_y + 0.5}] c2 vss
 
 # channel c3
 set c3_y [expr {$n_top + 0.7}]
-set c3_top [channel c3 $c3_y {vg vr nbias nbb nd boost boostb ena vcas vx}]
+set c3_top [channel c3 $c3_y {vg vr nbias nd ena vcas vx}]
 foreach {name drain source gate} {
     m1_a d1 tail vr   m2_a o1 tail vg   m2_b o1 tail vg   m1_b d1 tail vr
-    m5 tail vss nbias   m5b tail vss nbb   mnd nd vss nd   mnt nt vss nd   mntc out nt vcas
-    msb1 nbias nbb boost   msb2 nbb vss boostb   mibn boostb vss boost   mien enb vss ena
+    m5 tail vss nbias   mnd nd vss nd   mnt nt vss nd   mntc out nt vcas   mien enb vss ena
     mnc1 vcas vx vcas   mnc2 vx vss vx   mnb nbias vss nbias
 } {
     pins_down $name D c2 $drain
@@ -673,11 +668,11 @@ proc port_label {name layer x y} {
     box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     label $name c $layer
 }
-foreach {port net} {vdd vdd vss vss vg vg vr vr vcas vcas nbias nbias boost boost ena ena} {
+foreach {port net} {vdd vdd vss vss vg vg vr vr vcas vcas nbias nbias ena ena} {
     set ys [lsort -real $spine_ys($net)]
     port_label $port m2 $spine($net) [expr {[lindex $ys 0] + 0.3}]
 }
-foreach {port channel net} {amp_out c2 out pg c2 pg vrb c1 vrb iout0 c0 iout0 iout1 c0 iout1 iout2 c0 iout2 iout3 c0 iout3} {
+foreach {port channel net} {amp_out c2 out pg c2 pg o1 c2 o1 vrb c1 vrb iout0 c0 iout0 iout1 c0 iout1 iout2 c0 iout2 iout3 c0 iout3} {
     set xs [lsort -real $span($channel,$net)]
     port_label $port m3 [expr {[lindex $xs 0] + 0.3}] $track($channel,$net)
 }

@@ -43,10 +43,10 @@ crossing below the unity-gain frequency gives a negative gain margin. Where
 the phase never reaches -180 degrees in the sweep no gain margin is printed,
 and a line on stderr says so.
 
-Several loop states (the op-amp tail at its normal and boosted current) are
-measured in one call with --state NAME VOLTAGE_RUN CURRENT_RUN, repeated. Each
-state's figures carry its name as a prefix, and the smallest phase margin of
-all states is printed once more under --name.
+Several loop states (for example the loop at the chosen code and at codes 0
+and 31) are measured in one call with --state NAME VOLTAGE_RUN CURRENT_RUN,
+repeated. Each state's figures carry its name as a prefix, and the smallest
+phase margin of all states is printed once more under --name.
 Crossings are interpolated linearly in log frequency.
 """
 

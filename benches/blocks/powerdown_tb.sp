@@ -11,7 +11,7 @@ powerdown block testbench
 * netlist of cells/powerdown.sch, written by xschem into the run folder with top_is_subckt set
 .include powerdown.spice
 
-xdut vdd 0 en pg vg vcas nbias boost powerdown
+xdut vdd 0 en pg vg vcas nbias o1 ena powerdown
 vsupply vdd 0 {vdd}
 
 * enable through the driver impedance: first wake-up at 1 us, then power-downs
@@ -21,7 +21,7 @@ ven en_source 0 pwl(0 0 1u 0 1.01u {vdd} 4.6u {vdd} 4.61u 0 5.6u 0 5.61u {vdd}
 + 17.6u {vdd} 17.61u 0 17.9u 0 17.91u {vdd})
 ren en_source en 1k
 
-* core loads: node capacitance and the diode of each node
+* core loads: node capacitance and the diode of each node, and the compensation capacitor on o1
 vmeter_pg pg pg_load 0
 vmeter_vg vg vg_load 0
 vmeter_vcas vcas vcas_load 0
@@ -30,7 +30,8 @@ cpg pg_load 0 2p
 cvg vg_load 0 2p
 cvcas vcas_load 0 0.5p
 cnbias nbias_load 0 0.5p
-cboost boost 0 10f
+co1 o1 vdd 4.5p
+cena ena 0 1p
 xload_vg vg_load vg_load 0 0 sg13_lv_nmos w=4.5u l=5u ng=1 m=1
 xload_vcas vcas_load vcas_load 0 0 sg13_lv_nmos w=0.4u l=8u ng=1 m=1
 xload_nbias nbias_load nbias_load 0 0 sg13_lv_nmos w=0.5u l=2u ng=1 m=1
@@ -66,23 +67,20 @@ echo "supply_off_na = $&supply_off_na"
 meas tran en_rise when v(en)=$&level rise=1 td=0.9u
 meas tran pulse_start when v(xdut.pulse_n)=$&level fall=1 td=0.9u
 meas tran pulse_stop when v(xdut.pulse_n)=$&level rise=1 td=0.9u
-meas tran boost_start when v(boost)=$&level rise=1 td=0.9u
-meas tran boost_stop when v(boost)=$&level fall=1 td=0.9u
+meas tran o1_end find v(o1) at=pulse_stop
 let middle = (pulse_start + pulse_stop) / 2
 meas tran inject_vg find i(vmeter_vg) at=$&middle
 meas tran inject_vcas find i(vmeter_vcas) at=$&middle
 meas tran inject_nbias find i(vmeter_nbias) at=$&middle
 let pulse_ns = (pulse_stop - pulse_start) * 1e9
-let boost_ns = (boost_stop - boost_start) * 1e9
+let o1_vsg_mv = (v(vdd)[0] - o1_end) * 1e3
 let pulse_delay_ns = (pulse_start - en_rise) * 1e9
-let boost_delay_ns = (boost_start - en_rise) * 1e9
 let inject_vg_ua = inject_vg * 1e6
 let inject_vcas_ua = inject_vcas * 1e6
 let inject_nbias_ua = inject_nbias * 1e6
 echo "pulse_ns = $&pulse_ns"
-echo "boost_ns = $&boost_ns"
+echo "o1_vsg_mv = $&o1_vsg_mv"
 echo "pulse_delay_ns = $&pulse_delay_ns"
-echo "boost_delay_ns = $&boost_delay_ns"
 echo "inject_vg_ua = $&inject_vg_ua"
 echo "inject_vcas_ua = $&inject_vcas_ua"
 echo "inject_nbias_ua = $&inject_nbias_ua"
@@ -111,22 +109,19 @@ meas tran vg_near when v(vg)=0.01 fall=1 td=4.5u
 meas tran vcas_near when v(vcas)=0.01 fall=1 td=4.5u
 meas tran nbias_near when v(nbias)=0.01 fall=1 td=4.5u
 meas tran ramp_pulse_reset when v(xdut.ramp_pulse)=0.01 fall=1 td=4.5u
-meas tran ramp_boost_reset when v(xdut.ramp_boost)=0.01 fall=1 td=4.5u
 let pg_settle_ns = (pg_near - en_fall) * 1e9
 let vg_settle_ns = (vg_near - en_fall) * 1e9
 let vcas_settle_ns = (vcas_near - en_fall) * 1e9
 let nbias_settle_ns = (nbias_near - en_fall) * 1e9
 let ramp_pulse_reset_ns = (ramp_pulse_reset - en_fall) * 1e9
-let ramp_boost_reset_ns = (ramp_boost_reset - en_fall) * 1e9
 echo "pg_settle_ns = $&pg_settle_ns"
 echo "vg_settle_ns = $&vg_settle_ns"
 echo "vcas_settle_ns = $&vcas_settle_ns"
 echo "nbias_settle_ns = $&nbias_settle_ns"
 echo "ramp_pulse_reset_ns = $&ramp_pulse_reset_ns"
-echo "ramp_boost_reset_ns = $&ramp_boost_reset_ns"
 
 * wake-ups after short power-downs, onto the diode loads alone
-meas tran ramp_residue max v(xdut.ramp_boost) from=9.62u to=9.625u
+meas tran ramp_residue max v(xdut.ramp_pulse) from=9.62u to=9.625u
 let ramp_residue_mv = ramp_residue * 1e3
 echo "ramp_residue_pd20_mv = $&ramp_residue_mv"
 let index = 0
@@ -135,14 +130,13 @@ foreach length 1000 20 100 300
   let until = from + 3e-6
   meas tran start when v(xdut.pulse_n)=$&level fall=1 td=$&from
   meas tran stop when v(xdut.pulse_n)=$&level rise=1 td=$&from
-  meas tran rise when v(boost)=$&level rise=1 td=$&from
-  meas tran fall when v(boost)=$&level fall=1 td=$&from
   meas tran peak max v(vg) from=$&from to=$&until
+  meas tran o1_pre find v(o1) at=stop
+  let o1_vsg = (v(vdd)[0] - o1_pre) * 1e3
   let width = (stop - start) * 1e9
-  let length_boost = (fall - rise) * 1e9
   echo "pulse_ns_pd$length = $&width"
-  echo "boost_ns_pd$length = $&length_boost"
   echo "vg_peak_v_pd$length = $&peak"
+  echo "o1_vsg_mv_pd$length = $&o1_vsg"
   let index = index + 1
 end
 .endc

@@ -10,7 +10,7 @@ trim_ladder block testbench
 .include trim_ladder.spice
 
 .param step=200n
-xdut vrb 0 trim0 trim1 trim2 trim3 trim4 trim_ladder
+xdut vrb 0 trim0 trim1 trim2 trim3 trim4 rail rail trim_ladder
 iladder 0 vrb 10u
 
 * binary count on the trim pins, one code per step

@@ -2,7 +2,7 @@
 
 cobble-bias is a bias-current IP for IHP SG13G2. It sinks four 20 uA currents that hold within 5% over process, a 1.08 to 1.32 V supply and 0 to 110 C after one trim, and it powers down to about 100 nA between bursts of the block it feeds.
 
-The current comes from zero-temperature-coefficient (ZTC) biasing. An op-amp holds the voltage across an rppd resistor equal to the gate voltage of a diode-connected sg13_lv NMOS replica, so the loop current is V_G / R. The replica runs at 10 uA, just above its ZTC point, where V_G rises with temperature at the resistor's own +170 ppm/K, so V_G / R is flat to first order. Four cascoded copies of the replica, placed common-centroid with it, are the outputs. A 5-bit code on pins trims R once per die. The core (op-amp, loop and mirror) is drawn in Magic and measures 103.7 um by 151.5 um (15,740 um2 in `signoff run signoff/cobble_core.toml`).
+The current comes from zero-temperature-coefficient (ZTC) biasing. An op-amp holds the voltage across an rppd resistor equal to the gate voltage of a diode-connected sg13_lv NMOS replica, so the loop current is V_G / R. The replica runs at 10 uA, just above its ZTC point, where V_G rises with temperature at the resistor's own +170 ppm/K, so V_G / R is flat to first order. Four cascoded copies of the replica, placed common-centroid with it, are the outputs. A 5-bit code on pins trims R once per die. The core (op-amp, loop and mirror) is drawn in Magic and measures 102.2 um by 147.7 um (15,118 um2 in `signoff run signoff/cobble_core.toml`).
 
 ## Block diagram
 
@@ -11,7 +11,7 @@ The current comes from zero-temperature-coefficient (ZTC) biasing. An op-amp hol
        ┌────┴────┐   ┌─────┴─────┐   ┌─────┴──────┐         ┌────┴─────┐
  en ──►│powerdown├──►│ ztc_loop  │◄──┤ ztc_opamp  │◄── vr   │ startup  │
    │   │pulse, pd│   │ P sources │pg │ NMOS pair  │◄── vg   │ injects  │
-   │   │ boost   ├──►│ rppd R    ├──►│ boost, en  │         │ pg vg nb │
+   │   │ o1 pre  ├──►│ rppd R    ├──►│ o1, en     │         │ pg nbias │
    │   └──┬──┬───┘   │ vcas bias │   └────────────┘         └────┬─────┘
    │      │  │       └──┬───┬────┘                               │ pg
    │      │  │          │vr │vg, vcas                            │
@@ -26,13 +26,13 @@ The current comes from zero-temperature-coefficient (ZTC) biasing. An op-amp hol
 | cell | view | contents |
 |---|---|---|
 | cobble_bias | SPICE, spice/cobble_bias.spice | cobble_core, startup, trim_ladder, powerdown |
-| cobble_core | SPICE, spice/cobble_core.spice, and layout, layout/cobble_core.tcl | ztc_opamp, ztc_loop, ztc_mirror, drawn as one cell of 15,740 um2 |
-| ztc_opamp | xschem | NMOS pair in weak inversion (0.25 uA a side, 0.5 uA more while boosted), PMOS mirror load, PMOS second stage into a cascoded NMOS mirror that sinks 10 uA from a diode matched to the sources, so pg follows vdd; 4.5 pF cap_cmim from the first-stage output to vdd with an rppd zero resistor |
+| cobble_core | SPICE, spice/cobble_core.spice, and layout, layout/cobble_core.tcl | ztc_opamp, ztc_loop, ztc_mirror, drawn as one cell of 15,118 um2 |
+| ztc_opamp | xschem | NMOS pair in weak inversion (0.25 uA a side), PMOS mirror load, PMOS second stage into a cascoded NMOS mirror that sinks 10 uA from a diode matched to the sources, so pg follows vdd; 4.5 pF cap_cmim from the first-stage output o1 to vdd with an rppd zero resistor; o1 is a port of the core for its pre-charge |
 | ztc_loop | xschem | matched PMOS sources (20 um by 4 um) for the replica and the resistor, eight fixed rppd strips, a head resistor that matches the sources' V_DS, a cascode bias that follows vg, op-amp bias branch |
 | ztc_mirror | xschem | nine equal units (W 4.7 um, L 5 um) with weak-inversion cascodes and thick-oxide leg switches at the unit sources, replica in the middle with a resistive level shift that keeps its cascode saturated |
 | trim_ladder | xschem, typed out by cells/trim_ladder_sch.py | 31 equal rppd strips in binary segments, each shorted by an NMOS switch sized for its segment and gated by the buffered enable |
-| startup | xschem | weak pull-up, injectors into pg, vg and nbias, released by vr |
-| powerdown | xschem | enable buffer (the only load on the en pin), one-shot pre-charge of vcas and nbias, boost timer, power-down switches |
+| startup | xschem | weak pull-up, injectors of a few uA into pg and about 0.5 uA into nbias, released by vr through a latch with hysteresis |
+| powerdown | xschem | enable buffer (the only load on the en pin), power-down switches, o1 held at vdd in power-down, and a one-shot pulse on the enable edge that pre-charges vcas and sets o1 from a replica diode of the op-amp's second stage |
 
 ## Pins
 
@@ -45,38 +45,39 @@ The current comes from zero-temperature-coefficient (ZTC) biasing. An op-amp hol
 
 ## Results
 
-The figures below come from the run `signoff run signoff/cobble_bias.toml` inside .ci/run on a clean clone of the circuit as it stands (the documents were brought up to date afterwards), with the core (op-amp, loop and mirror) simulated from its extracted layout (capacitance only) and the start-up, trim ladder and power-down cells from their schematics, every block on transistors. signoff labels such rows "met on the schematic" because three cells are still schematic. The stack_saturation and loop_error rows are the exception, because their bench wires the core's leaves from their schematics to read device margins. The worst value over five corners is shown: tt (1.2 V, 27 C), slow_cold (ss, wcs passives, 1.08 V, 0 C), fast_hot (ff, bcs passives, 1.32 V, 110 C), ss_bcs_cold (ss, bcs passives, 1.08 V, 0 C) and ff_wcs_hot_low (ff, wcs passives, 1.08 V, 110 C). The mismatch rows use 30 fixed-seed samples at tt. Every bench trims its own code at 27 C and 1.2 V with the outputs held at 0.675 V, so every current figure is after trim except the untrimmed spread below.
+The figures below come from the run `signoff run signoff/cobble_bias.toml` in the checkout on the circuit as it stands, with the core (op-amp, loop and mirror) simulated from its extracted layout (capacitance only) and the start-up, trim ladder and power-down cells from their schematics, every block on transistors. signoff labels such rows "met on the schematic" because three cells are still schematic. The stack_saturation and loop_error rows are the exception, because their bench wires the core's leaves from their schematics to read device margins. The worst value over five corners is shown: tt (1.2 V, 27 C), slow_cold (ss, wcs passives, 1.08 V, 0 C), fast_hot (ff, bcs passives, 1.32 V, 110 C), ss_bcs_cold (ss, bcs passives, 1.08 V, 0 C) and ff_wcs_hot_low (ff, wcs passives, 1.08 V, 110 C). The mismatch rows use 30 fixed-seed samples at tt. Every bench trims its own code at 27 C and 1.2 V with the outputs held at 0.675 V, so every current figure is after trim except the untrimmed spread below.
 
 | row | limit | worst | where | view |
 |---|---|---|---|---|
 | function (supply ramp, enable, trimmed code) | at most 5% | 0.57% | tt | extracted core |
-| output current after trim, 0 to 110 C, outputs at 0.55 and 0.8 V | at most 5% | 0.92% | tt, 1.32 V, 0.55 V | extracted core |
-| the same, each mismatch sample trimmed on its own | at most 5% | 2.60% | tt sample 29, 1.08 V, 0.8 V | extracted core |
+| output current after trim, 0 to 110 C, outputs at 0.55 and 0.8 V | at most 5% | 0.94% | tt, 1.32 V, 0.55 V | extracted core |
+| the same, each mismatch sample trimmed on its own | at most 5% | 2.44% | tt sample 28, 1.32 V, 0.55 V | extracted core |
 | the same, outputs at 1.0 V (own row) | at most 5% | 0.55% | tt, 1.32 V | extracted core |
-| temperature coefficient, box method | at most 300 ppm/C (stretch 120, own row 50) | 41.9 ppm/C | fast_hot, 1.08 V, 0.8 V | extracted core |
-| supply sensitivity, 1.08 to 1.32 V | at most 2% | 0.22% | slow_cold, 0 C | extracted core |
-| output-to-output mismatch, sigma | at most 1% (stretch 0.5%, missed) | 0.65% | tt, 30 samples | extracted core |
-| wake-up to 1% after a 10 ns enable edge | at most 2 us | 0.98 us | ff_wcs_hot_low | extracted core |
-| peak output after an enable edge, above final (own row) | at most 20% | 6.93% | ss_bcs_cold | extracted core |
-| power-down supply current, pins included | at most 300 nA | 175 nA | fast_hot (every corner run) | extracted core |
+| temperature coefficient, box method | at most 300 ppm/C (stretch 120, own row 50) | 36.4 ppm/C | ss_bcs_cold, 1.32 V, 0.8 V | extracted core |
+| supply sensitivity, 1.08 to 1.32 V | at most 2% | 0.21% | slow_cold, 0 C | extracted core |
+| output-to-output mismatch, sigma | at most 1% (stretch 0.5%, missed) | 0.56% | tt, 30 samples | extracted core |
+| wake-up to 1% after a 10 ns enable edge, after 20 ns to 1 ms of power-down, after a settled power-down and at the first enable after power-on | at most 2 us | 1.17 us | ff_wcs_hot_low, first enable after power-on | extracted core |
+| peak output after an enable edge, above final (own row) | at most 20% | 6.08% | fast_hot | extracted core |
+| power-down supply current, pins included | at most 300 nA | 144 nA | fast_hot (every corner run) | extracted core |
 | power-down output current | at most 5 nA | 1.42 nA | fast_hot (every corner run) | extracted core |
 | output current with the IP unpowered and en high (own row) | at most 5 nA | 1.42 nA | fast_hot | extracted core |
-| active supply current, outputs excluded | at most 72 uA | 36.8 uA (37.5 uA at fast_hot) | tt | extracted core |
-| loop phase margin, tail normal and boosted, at the chosen code and codes 0 and 31 | at least 45 deg | 58.7 deg | ss_bcs_cold, code 0, boosted | extracted core |
-| start-up after 1 us and 100 us supply ramps | at most 10 us | 6.77 us | slow_cold, 1 us ramp | extracted core |
-| least margin of every device in the replica, output and op-amp output stacks and the cascode bias source, 0 and 110 C (own row) | at least 20 mV | 22.4 mV | ff_wcs_hot_low, 1.08 V, 0.55 V (MNT at 110 C) | schematic core |
-| loop error vr - vg at codes 0 and 31, 0 and 110 C (own row) | at most 2 mV | 0.42 mV | ss_bcs_cold, 1.08 V | schematic core |
-| 100 mV supply steps, 10 ns edges (own row) | at most 3% | 4.26% (missed, pending) | ss_bcs_cold | extracted core |
-| 1.08 to 1.32 V supply steps, 100 ns edges (own row) | at most 8% | 6.00% | ss_bcs_cold | extracted core |
-| output peak after 10 us at 0.7 or 0.5 V (own row) | at most 20% | 176% (missed, pending) | ss_bcs_cold | extracted core |
+| active supply current, outputs excluded | at most 72 uA | 36.8 uA (37.4 uA at fast_hot) | tt | extracted core |
+| loop phase margin at the chosen code and codes 0 and 31 | at least 45 deg | 68.0 deg | ss_bcs_cold, code 0 | extracted core |
+| start-up after 1 us and 100 us supply ramps | at most 10 us | 0.94 us | ff_wcs_hot_low, 1 us ramp | extracted core |
+| the same, own row | at most 2 us | 0.94 us | ff_wcs_hot_low, 1 us ramp | extracted core |
+| least margin of every device in the replica, output and op-amp output stacks and the cascode bias source, 0 and 110 C (own row) | at least 20 mV | 22.3 mV | ff_wcs_hot_low, 1.08 V, 0.55 V (MNT) | schematic core |
+| loop error vr - vg at codes 0 and 31, 0 and 110 C (own row) | at most 2 mV | 0.72 mV | tt, 1.08 V | schematic core |
+| 100 mV supply steps, 10 ns edges (own row) | at most 3% | 4.96% (missed, pending) | slow_cold | extracted core |
+| 1.08 to 1.32 V supply steps, 100 ns edges (own row) | at most 8% | 7.31% | ss_bcs_cold | extracted core |
+| output peak after 10 us at 0.7 or 0.5 V (own row) | at most 20% | 180% (missed, pending) | ss_bcs_cold | extracted core |
 | Verilog-A model against the whole circuit, 0 to 110 C, both supplies, chosen code and codes 0 and 31 | at most 2% | 0.90% | ss_bcs_cold | model against extracted core |
 | higher code gives more current, model and transistors (own row) | 1 | 1 | every corner | model against extracted core |
 
 Two rows are missed and listed on signoff/pending with their reasons, so this run ends in SIGNOFF OPEN, not SIGNOFF PASS. Both belong to the supply events that the next work takes up.
 
-`signoff run signoff/cobble_core.toml` passes on the core alone: zero DRC errors in the kit's deck, an LVS match, 63.4 deg of loop phase margin at its worst corner with the tail boosted on the extracted core, and the planted layout fault caught. The project's own latch-up script gives 15.4 um as the largest distance from N+ to a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. The sign-off also applies two planted circuit faults: a start-up that is never released, for the function row, and trim bits 3 and 4 exchanged in the ladder, for the model row.
+`signoff run signoff/cobble_core.toml` passes on the core alone: zero DRC errors in the kit's deck, an LVS match, 76.6 deg of loop phase margin at its worst corner (ss_bcs_cold) on the extracted core, and the planted layout fault caught. The project's own latch-up script gives 15.4 um as the largest distance from N+ to a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. The sign-off also applies two planted circuit faults: the o1 pre-charge switches wired to the enable instead of the pulse, caught by the function row (7.9% at tt), and trim bits 3 and 4 exchanged in the ladder, caught by the model row (10.9 to 18.7%).
 
-From `make trim-range` (extracted core), the typical die covers 14.1 to 28.7 uA from code 0 to code 31 and lands on code 17, where the step is 2.3%. The fifteen crossings of MOS and resistor corners land on codes 5 to 27. Before trim, code 16 lies 2.9% below 20 uA on the typical die and 25% below to 25% above over those crossings (untrimmed, 27 C, 1.2 V). That run was made before the op-amp's first-stage loads took their last size, which moves no code. `make crossings` meets every row at the six crossings kept out of CI except step_dev (4.05% at sf_cold_high) and brownout_peak (231% at sf_cold_high), both listed on signoff/pending. Start-up at fs_hot_low with the 1 us ramp takes 9.83 us against the 10 us row. The results of both runs are in doc/design_notes.rst.
+From `make trim-range` (extracted core, an earlier run on the same loop and mirror), the typical die covers 14.1 to 28.7 uA from code 0 to code 31 and lands on code 17, where the step is 2.3%. The fifteen crossings of MOS and resistor corners land on codes 5 to 27. Before trim, code 16 lies 2.9% below 20 uA on the typical die and 25% below to 25% above over those crossings (untrimmed, 27 C, 1.2 V). The model bench's block runs of this sign-off give the same currents at codes 0, 16 and 31. `make crossings` on the circuit as it stands (extracted core, the six crossings, no mismatch samples) meets every row but the 100 mV steps (4.68% at sf_cold_high) and the brown-out peak (242% at sf_cold_high), both on signoff/pending; its wake-up is 1.36 us and its start-up 1.17 us at worst (ss_wcs_hot_low), its phase margin 67.2 deg and its enable overshoot 14.0% (ff_bcs_cold_high). The results of both runs are in doc/design_notes.rst.
 
 ![Layout of cobble_core](doc/layout_cobble_core.png)
 

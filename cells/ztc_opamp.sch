@@ -96,3 +96,9 @@ C {lab_pin.sym} 580 50 0 0 {name=l217 lab=vcas}
 C {lab_pin.sym} 620 80 0 1 {name=l218 lab=nt}
 C {lab_pin.sym} 620 50 0 1 {name=l219 lab=vss}
 T {cascode on vcas: MNT no longer sees out move with vdd, which holds the sources through a supply step; 4 um leaves it about 27 mV at ss and 0 C} 640 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -100 0 0 {name=MFEED l=4u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -70 0 1 {name=l224 lab=vdd}
+C {lab_pin.sym} 880 -100 0 0 {name=l225 lab=nt}
+C {lab_pin.sym} 920 -130 0 1 {name=l226 lab=vdd}
+C {lab_pin.sym} 920 -100 0 1 {name=l227 lab=vdd}
+T {gate capacitor from vdd to nt, about 0.3 pF: on a supply edge it lifts nt, so MNTC takes less from out while the lag of o1 behind vdd drives M6 and the NMOS mirror harder} 860 -60 0 0 0.2 0.2 {}

@@ -240,10 +240,28 @@ In the sign-off run (signoff run signoff/cobble_bias.toml in the checkout, extra
 
 The waveforms of every wake case and of both supply ramps were rerun from the run folders of the sign-off run and of make crossings with o1, su, pg, vr, vg, vcas, nbias and the pulse saved, at the five corners and at the six crossings, and read one by one. No run shows a limit cycle. In every case but one su rises once (on the enable edge, or during the ramp) and falls once, and the outputs approach their final value without a second peak. The exception is fs_cold_high after 1 ms of power-down, after a settled power-down and at the first enable: vr reaches 0.38 V and releases su 0.11 us after the edge, falls to 0.14 V as pg rises before the op-amp holds it, which is below the latch's return level of about 0.22 V, and su comes back for 40 ns before it releases for good. The outputs settle within 0.71 us there. A return level that low would need, by an estimate from the subthreshold slope, a latch device about 70 times MREL on vr, or a latch that only the enable resets, which would leave the injector off after a brown-out, and neither was tried. The pulse lasts 0.19 to 0.54 us over the corners and crossings (0.28 to 0.44 us at the five corners), and at its end in the wake cases o1 stands 3 to 30 mV above its working value with the outputs at 62 to 102% of their final current. The loop then takes the rest in 0.2 to 0.8 us; at fast_hot the replica leaves the outputs 2% high and they ring once by 2 to 6%. The slowest cases are ff_wcs_hot_low and ss_wcs_hot_low, where the pulse is longest and the outputs sit at 65 to 70% until it ends. During the 100 us ramps at ff_wcs_hot_low and fast_hot su stays below half the supply and the loop starts on its own; at the other corners and crossings su rises once at 23 to 53 us and falls once 5 to 28 us later. At the falling enable edge the outputs jump to 24 to 30 uA for less than 2 ns (about 15 fC) at the five corners, read in the wake bench's off-time cases; no row covers that edge and its cause was not traced.
 
+Layout share of the 100 mV steps
+--------------------------------
+
+The supply_step bench gave 4.96% at slow_cold, 4.80% at ss_bcs_cold and 4.20% at tt on the extracted core against 3.79%, 3.62% and 3.17% on the schematic core, so the drawn core added 1.0 to 1.2 points. The extracted netlist was then run again from its run folder with coupling capacitors taken out. Without any of them slow_cold gave 3.76%, so the device areas of the drawn core add nothing and the share is all wire capacitance. Taking out the capacitors of one net at a time left it spread over many nets: o1 0.55 points, ena 0.22 (30.7 fF of its 112 fF go to vcas), vrep 0.16, amp_out 0.14, vcas 0.13, nz 0.12, vr and vdd 0.10 each, vg 0.07 and pg 0.03. The largest part is o1's 11.6 fF to nets that do not follow the supply (3.3 fF to tail, 2.1 fF to nd, 2.1 fF to vss). Without those slow_cold gave 4.46%, without o1's capacitance to vdd and the nets that follow it 4.92%, and 20 fF more from o1 to vss 5.79%, about 0.04 points per fF.
+
+The waveforms at slow_cold show why o1 matters. On a rising edge the charge for o1's capacitance to ground has to come through RZ, so o1 lags vdd by about 4 mV halfway up the edge. M6 then drives the NMOS mirror harder, nd rises by 7 mV, and MNT holds pg 5.7 mV short of the step just after the edge. The sources carry more, vrep rises by 23 mV, vg follows it through RUPPER by 4.4 mV, and the outputs peak about 30 ns after the edge. Any capacitance to ground that the layout adds on o1 adds to that lag.
+
+Capacitors added to the extracted netlist at slow_cold, with the loop bench's phase margin at ss_bcs_cold where it was read (68.0 deg without):
+
+#. pg to vdd: 4.17% with 1 pF, 3.23% with 3 pF (53.4 deg).
+#. nd to vss, 0.5 pF: 3.92% (57.2 deg).
+#. vg to vss, 2 pF: 3.54%. vrep to vss, 0.5 pF: 4.19%. 1 pF across RZ: 4.91%.
+#. vdd to nt: 4.23% with 50 fF, 2.86% with 150 fF and 2.35% with 300 fF (65.6 deg; 2.71% at ss_bcs_cold, 2.02% at fast_hot, 1.86% at ff_wcs_hot_low). 500 fF gave 3.78% and 800 fF 9.12%, worst on the falling edges, so the correction then overshoots.
+
+A capacitor from vdd to nt works because its current enters nt on an edge, and MNTC then takes that much less from out. MNT's excess has the same sign, and both follow the edge rate. nt is MNTC's source, so the capacitor costs little margin. It is drawn as MFEED, a PMOS 5 um by 4 um with its gate on nt and its source, drain and well on vdd, inverted at every corner. It stands at the right end of the PMOS row beyond the input pair, where its gate riser meets no NMOS riser on its way to nt in c2. A MIM capacitor would have needed a route across the channels. At 4 um length, widths of 4, 5, 6, 7 and 10 um gave 2.47, 2.25, 2.29, 2.48 and 3.40% at slow_cold in the netlist trial. Its gate leakage adds about 6 nA to the power-down supply at fast_hot (150 nA against 144 nA).
+
+With MFEED drawn, the supply_step bench on the extracted core gives 2.22% at slow_cold, 2.49% at ss_bcs_cold, 2.07% at tt, 1.86% at fast_hot and 1.74% at ff_wcs_hot_low, and 1.81 to 2.32% at the six crossings (2.32% at sf_cold_high, signoff sim mk/crossings.toml supply_step). The full-range steps give 3.7 to 4.8%. The schematic core gives 1.84% at slow_cold and the new extraction without its coupling capacitors 1.90%, so the drawn core now adds 0.4 points. The outputs now take 0.25 to 0.44 us to come back within 1% after a step, against 0.17 to 0.32 us before, and no row bounds that time. The loop's phase margin is 66.1 deg at ss_bcs_cold (code 0) and 65.0 deg at ff_bcs_cold_high, the core alone keeps 74.4 deg (cobble_core sign-off, ss_bcs_cold), and the wake-up at ff_wcs_hot_low is 1.18 us. MFEED carries no current, so the new mismatch figures of the sign-off run (0.66% sigma against 0.56%) should come from a new draw of the samples with one more device in the netlist. o1's tracks were not moved.
+
 Crossings outside CI
 --------------------
 
-make crossings runs the function, trimmed, supply, margins, wake, powerdown, active, loop, startup and supply_step benches at sf_hot_low (sf, 1.08 V, 110 C), sf_cold_high (sf, 1.32 V, 0 C), fs_hot_low, fs_cold_high, ss_wcs_hot_low (ss, wcs passives, 1.08 V, 110 C) and ff_bcs_cold_high (ff, bcs passives, 1.32 V, 0 C), with the typical passives where none are named. The run below is the one on the circuit as it stands, with the o1 pre-charge and the 2 um long release devices (Slow first wake-up, start-up dwell and a limit cycle of the injector), on the extracted core with the other cells on their schematics, without mismatch samples. Every run gave a value. Two rows are missed, the 100 mV steps (3.26 to 4.68%, 4.68% at sf_cold_high) and the brown-out peak (41 to 242%), and both are on signoff/pending. The wake-up now includes the first enable after power-on and a settled power-down, and start-up after the 1 us ramp takes 1.17 us at worst, against 9.83 us at fs_hot_low in the run before the pre-charge. The enable overshoot is 14.0% at ff_bcs_cold_high, after 20 ns of power-down, against 11.4% in the run before the pre-charge. Its waveform shows vcas lifted to 0.68 V by its pre-charge against 0.57 V working, pg down to 0.76 V against 0.81 V working after the injector lets go, and vr up to 0.53 V against 0.41 V, so the outputs stand highest at the end of the pulse and the loop brings them back within 0.15 us.
+make crossings runs the function, trimmed, supply, margins, wake, powerdown, active, loop, startup and supply_step benches at sf_hot_low (sf, 1.08 V, 110 C), sf_cold_high (sf, 1.32 V, 0 C), fs_hot_low, fs_cold_high, ss_wcs_hot_low (ss, wcs passives, 1.08 V, 110 C) and ff_bcs_cold_high (ff, bcs passives, 1.32 V, 0 C), with the typical passives where none are named. The run below is the one on the circuit as it stands, with the o1 pre-charge and the 2 um long release devices (Slow first wake-up, start-up dwell and a limit cycle of the injector), on the extracted core with the other cells on their schematics, without mismatch samples. Every run gave a value. Two rows were missed, the 100 mV steps (3.26 to 4.68%, 4.68% at sf_cold_high) and the brown-out peak (41 to 242%). After MFEED went in (Layout share of the 100 mV steps), the supply_step and loop benches were run again at the six crossings: the 100 mV steps give 1.81 to 2.32%, the full-range steps 3.8 to 4.4% and the phase margin 65.0 deg at worst (ff_bcs_cold_high), and the brown-out peak (40 to 241%) stays on signoff/pending. The table keeps the other rows of the first run. The wake-up now includes the first enable after power-on and a settled power-down, and start-up after the 1 us ramp takes 1.17 us at worst, against 9.83 us at fs_hot_low in the run before the pre-charge. The enable overshoot is 14.0% at ff_bcs_cold_high, after 20 ns of power-down, against 11.4% in the run before the pre-charge. Its waveform shows vcas lifted to 0.68 V by its pre-charge against 0.57 V working, pg down to 0.76 V against 0.81 V working after the injector lets go, and vr up to 0.53 V against 0.41 V, so the outputs stand highest at the end of the pulse and the loop brings them back within 0.15 us.
 
 .. list-table::
    :header-rows: 1
@@ -287,20 +305,20 @@ make crossings runs the function, trimmed, supply, margins, wake, powerdown, act
    * - active
      - 37.4 uA
      - fs_hot_low
-   * - stability (chosen code and codes 0 and 31)
-     - 67.2 deg
+   * - stability (chosen code and codes 0 and 31), with MFEED
+     - 65.0 deg
      - ff_bcs_cold_high
    * - startup, startup_2us
      - 1.17 us
      - ss_wcs_hot_low, 1 us ramp
-   * - step_dev (missed)
-     - 4.68%
+   * - step_dev, with MFEED
+     - 2.32%
      - sf_cold_high
-   * - fullstep_dev
-     - 6.96%
+   * - fullstep_dev, with MFEED
+     - 4.43%
      - sf_cold_high
-   * - brownout_peak (missed)
-     - 242%
+   * - brownout_peak (missed), with MFEED
+     - 241%
      - sf_cold_high
 
 Port lists changed from the architecture

@@ -13,6 +13,7 @@ set inv_p_w 0.6;    set inv_n_w 0.3;    set inv_l 0.13   ;# XMIEP/XMIEN
 set m5_w 0.5;       set m5_l 4
 set mnd_w 3;        set mnd_l 2
 set mnt_w 12;       set mnt_l 2
+set feed_w 5;       set feed_l 4        ;# XMFEED, gate on nt, channel on vdd
 set mntc_w 4;       set mntc_l 0.5
 set mnc1_w 9;       set mnc1_l 0.5
 set mnc2_w 2.2;     set mnc2_l 5
@@ -515,6 +516,25 @@ foreach {name net} {rf1 vr rf8 vrb rfd0 vss rfd9 vss rz_a o1 rz_b nz rh_a vhead 
 }
 riser [expr {$top_x + 0.55}] $island_mid c1 nz
 
+# NMOS row devices
+set gap_n 0.45
+set bias_devices [list \
+    [list mnb sg13_lv_nmos $mnb_w $mnb_l 1] \
+    [list mnc2 sg13_lv_nmos $mnc2_w $mnc2_l 1] \
+    [list mnc1 sg13_lv_nmos $mnc1_w $mnc1_l 1] \
+    [list mien sg13_lv_nmos $inv_n_w $inv_l 1]]
+set stage_devices [list \
+    [list mnd sg13_lv_nmos $mnd_w $mnd_l 1] \
+    [list mnt sg13_lv_nmos $mnt_w $mnt_l 1] \
+    [list mntc sg13_lv_nmos $mntc_w $mntc_l 1]]
+set pair_half [expr {$pair_w / 2.0}]
+set pair_devices [list \
+    [list m5 sg13_lv_nmos $m5_w $m5_l 1] \
+    [list m1_a sg13_lv_nmos $pair_half $pair_l 1] \
+    [list m2_a sg13_lv_nmos $pair_half $pair_l 1] \
+    [list m2_b sg13_lv_nmos $pair_half $pair_l 1] \
+    [list m1_b sg13_lv_nmos $pair_half $pair_l 1]]
+
 # PMOS row
 # The generated boxes include the NWell surround, so the devices need almost no gap.
 set p_y [expr {$c1_top + 0.8}]
@@ -533,6 +553,18 @@ lappend p_devices \
     [list miep sg13_lv_pmos $inv_p_w $inv_l 1]
 set p_right [row [expr {$core_x0 + 1.0}] $p_y 0.2 $p_devices]
 set p_names [lmap device $p_devices {lindex $device 0}]
+
+set pair_x [edge pdummy2 right]
+# The pair keeps the place it had beside a second tail device, so that its drain risers
+# stay clear of the risers of MS6, M6, M4 and M3 above it in c2.
+set pair_start [expr {$pair_x + [lindex [extent sg13_lv_nmos [mos_params 0.5 4 1]] 0] + $gap_n}]
+
+# MFEED stands right of the input pair, where its gate riser to nt in c2 meets no NMOS riser.
+set pair_end [expr {$pair_start + [row_width $gap_n $pair_devices]}]
+lassign [extent sg13_lv_pmos [mos_params $feed_w $feed_l 1]] feed_width
+mos mfeed sg13_lv_pmos $feed_w $feed_l 1 [expr {max($p_right, $pair_end) + 1.0 + $feed_width / 2.0}] $p_y
+set p_right [edge mfeed right]
+lappend p_names mfeed
 set p_top [row_top $p_names]
 
 # Drains marked up reach c2 above the row; m4 reaches both channels and so carries o1 across.
@@ -543,7 +575,7 @@ foreach {name source drain drain_way gate} {
     mps_b vdd vhead down pg   mpr_b vdd vrep down pg   mpd_b vdd out up out
     pdummy2 vdd vdd down vdd   ms6 vdd s6 down enb
     m6 s6 nd up o1   m4 vdd o1 both d1   m3 vdd d1 up d1
-    miep vdd enb down ena
+    miep vdd enb down ena   mfeed vdd vdd down nt
 } {
     pins_down $name S c1 $source
     if {$drain_way ne "up"} {pins_down $name D c1 $drain}
@@ -585,28 +617,7 @@ set n_y [expr {$ptap_y + 1.9}]
 # Bias and logic devices sit at the left. The input pair A B B A with its tail starts at the
 # PMOS dummy's right edge, under MS6, M6, M4 and M3, and the output stage ends just left of it.
 # Keep MNTC's drain riser (out) away from MS6's gate riser (enb): they would overlap in c2.
-set gap_n 0.45
-set bias_devices [list \
-    [list mnb sg13_lv_nmos $mnb_w $mnb_l 1] \
-    [list mnc2 sg13_lv_nmos $mnc2_w $mnc2_l 1] \
-    [list mnc1 sg13_lv_nmos $mnc1_w $mnc1_l 1] \
-    [list mien sg13_lv_nmos $inv_n_w $inv_l 1]]
-set stage_devices [list \
-    [list mnd sg13_lv_nmos $mnd_w $mnd_l 1] \
-    [list mnt sg13_lv_nmos $mnt_w $mnt_l 1] \
-    [list mntc sg13_lv_nmos $mntc_w $mntc_l 1]]
-set pair_half [expr {$pair_w / 2.0}]
-set pair_devices [list \
-    [list m5 sg13_lv_nmos $m5_w $m5_l 1] \
-    [list m1_a sg13_lv_nmos $pair_half $pair_l 1] \
-    [list m2_a sg13_lv_nmos $pair_half $pair_l 1] \
-    [list m2_b sg13_lv_nmos $pair_half $pair_l 1] \
-    [list m1_b sg13_lv_nmos $pair_half $pair_l 1]]
 row [expr {$core_x0 + 1.0}] $n_y $gap_n $bias_devices
-set pair_x [edge pdummy2 right]
-# The pair keeps the place it had beside a second tail device, so that its drain risers
-# stay clear of the risers of MS6, M6, M4 and M3 above it in c2.
-set pair_start [expr {$pair_x + [lindex [extent sg13_lv_nmos [mos_params 0.5 4 1]] 0] + $gap_n}]
 row [expr {$pair_x - $gap_n - [row_width $gap_n $stage_devices]}] $n_y $gap_n $stage_devices
 set n_right [row $pair_start $n_y $gap_n $pair_devices]
 set n_names {}

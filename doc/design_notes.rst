@@ -256,7 +256,7 @@ Capacitors added to the extracted netlist at slow_cold, with the loop bench's ph
 
 A capacitor from vdd to nt works because its current enters nt on an edge, and MNTC then takes that much less from out. MNT's excess has the same sign, and both follow the edge rate. nt is MNTC's source, so the capacitor costs little margin. It is drawn as MFEED, a PMOS 5 um by 4 um with its gate on nt and its source, drain and well on vdd, inverted at every corner. It stands at the right end of the PMOS row beyond the input pair, where its gate riser meets no NMOS riser on its way to nt in c2. A MIM capacitor would have needed a route across the channels. At 4 um length, widths of 4, 5, 6, 7 and 10 um gave 2.47, 2.25, 2.29, 2.48 and 3.40% at slow_cold in the netlist trial. Its gate leakage adds about 6 nA to the power-down supply at fast_hot (150 nA against 144 nA).
 
-With MFEED drawn, the supply_step bench on the extracted core gives 2.22% at slow_cold, 2.49% at ss_bcs_cold, 2.07% at tt, 1.86% at fast_hot and 1.74% at ff_wcs_hot_low, and 1.81 to 2.32% at the six crossings (2.32% at sf_cold_high, signoff sim mk/crossings.toml supply_step). The full-range steps give 3.7 to 4.8%. The schematic core gives 1.84% at slow_cold and the new extraction without its coupling capacitors 1.90%, so the drawn core now adds 0.4 points. The outputs now take 0.25 to 0.44 us to come back within 1% after a step, against 0.17 to 0.32 us before, and no row bounds that time. The loop's phase margin is 66.1 deg at ss_bcs_cold (code 0) and 65.0 deg at ff_bcs_cold_high, the core alone keeps 74.4 deg (cobble_core sign-off, ss_bcs_cold), and the wake-up at ff_wcs_hot_low is 1.18 us. MFEED carries no current, so the new mismatch figures of the sign-off run (0.66% sigma against 0.56%) should come from a new draw of the samples with one more device in the netlist. o1's tracks were not moved.
+With MFEED drawn, the supply_step bench on the extracted core gives 2.22% at slow_cold, 2.49% at ss_bcs_cold, 2.07% at tt, 1.86% at fast_hot and 1.74% at ff_wcs_hot_low, and 1.81 to 2.32% at the six crossings (2.32% at sf_cold_high, signoff sim mk/crossings.toml supply_step). The full-range steps give 3.7 to 4.8%. The schematic core gives 1.84% at slow_cold and the new extraction without its coupling capacitors 1.90%, so the drawn core now adds 0.4 points. The outputs now take 0.25 to 0.44 us to come back within 1% after a step, against 0.17 to 0.32 us before, and no row bounds that time. The loop's phase margin is 66.1 deg at ss_bcs_cold (code 0) and 65.0 deg at ff_bcs_cold_high, the core alone keeps 74.4 deg (cobble_core sign-off, ss_bcs_cold), and the wake-up at ff_wcs_hot_low is 1.18 us. MFEED carries no current, so the new mismatch figures of the sign-off run (0.66% sigma against 0.56%) should come from a new draw of the samples with one more device in the netlist. o1's tracks were not moved. Taking o1's capacitance to tail, nd, vss, vg, enb and ena out of the new extraction gives 2.18% at ss_bcs_cold against 2.49%, and taking out every coupling capacitor 2.15%, so o1 still carries most of what the drawn core adds.
 
 Crossings outside CI
 --------------------

@@ -236,7 +236,7 @@ o1 is now a port of the core. In power-down a weak PMOS in the power-down cell h
 
 With the weaker injector, a start-up release device with its gate on vss (the old planted fault, run on a copy) gave 4.8% on the function bench at tt, inside the 5% of function_tt, and 9.1% at fast_hot. The fault was replaced by precharge_held, in which the replica's switches take the enable instead of the pulse and hold o1 on the replica (function_tt 7.9% at tt in the sign-off run).
 
-In the sign-off run (signoff run signoff/cobble_bias.toml in the checkout, extracted core, other cells schematic) the wake-up is 0.51 to 1.17 us over every power-down time at the five corners, with the first enable after power-on at 0.59 to 1.17 us and the settled power-down at 0.59 to 1.17 us, and the peak is 6.1% at most (fast_hot). Start-up after the 1 us ramp takes 0.38 to 0.94 us, and the outputs are settled when the 100 us ramp reaches 95%. A 10 us ramp, run once with `signoff sim signoff/cobble_bias.toml startup --at tramp=10u` at the five corners, settles 0 us (tt, fast_hot), 1.08 us (ss_bcs_cold), 1.51 us (slow_cold) and 1.81 us (ff_wcs_hot_low) after the supply reaches 95%; The waveforms of that run, read with o1, su and the outputs saved, show su rising once and falling once at tt, slow_cold and ss_bcs_cold, and staying below 0.3 V at the two hot corners. At slow_cold and ss_bcs_cold the outputs rise with the supply and stand at 53 to 54% of their final current when it reaches 95%, with su still high; su falls 0.1 to 0.4 us after the ramp ends and the outputs settle about 0.6 us later without overshoot. At ff_wcs_hot_low the loop comes up on its own from 25% after the ramp ends. The loop's phase margin is 68.0 deg at worst (ss_bcs_cold, code 0), and the core alone has 76.6 deg.
+In the sign-off run before MFEED went in (signoff run signoff/cobble_bias.toml in the checkout, extracted core, other cells schematic) the wake-up is 0.51 to 1.17 us over every power-down time at the five corners, with the first enable after power-on at 0.59 to 1.17 us and the settled power-down at 0.59 to 1.17 us, and the peak is 6.1% at most (fast_hot). Start-up after the 1 us ramp takes 0.38 to 0.94 us, and the outputs are settled when the 100 us ramp reaches 95%. A 10 us ramp, run once with `signoff sim signoff/cobble_bias.toml startup --at tramp=10u` at the five corners, settles 0 us (tt, fast_hot), 1.08 us (ss_bcs_cold), 1.51 us (slow_cold) and 1.81 us (ff_wcs_hot_low) after the supply reaches 95%; The waveforms of that run, read with o1, su and the outputs saved, show su rising once and falling once at tt, slow_cold and ss_bcs_cold, and staying below 0.3 V at the two hot corners. At slow_cold and ss_bcs_cold the outputs rise with the supply and stand at 53 to 54% of their final current when it reaches 95%, with su still high; su falls 0.1 to 0.4 us after the ramp ends and the outputs settle about 0.6 us later without overshoot. At ff_wcs_hot_low the loop comes up on its own from 25% after the ramp ends. The loop's phase margin is 68.0 deg at worst (ss_bcs_cold, code 0), and the core alone has 76.6 deg.
 
 The waveforms of every wake case and of both supply ramps were rerun from the run folders of the sign-off run and of make crossings with o1, su, pg, vr, vg, vcas, nbias and the pulse saved, at the five corners and at the six crossings, and read one by one. No run shows a limit cycle. In every case but one su rises once (on the enable edge, or during the ramp) and falls once, and the outputs approach their final value without a second peak. The exception is fs_cold_high after 1 ms of power-down, after a settled power-down and at the first enable: vr reaches 0.38 V and releases su 0.11 us after the edge, falls to 0.14 V as pg rises before the op-amp holds it, which is below the latch's return level of about 0.22 V, and su comes back for 40 ns before it releases for good. The outputs settle within 0.71 us there. A return level that low would need, by an estimate from the subthreshold slope, a latch device about 70 times MREL on vr, or a latch that only the enable resets, which would leave the injector off after a brown-out, and neither was tried. The pulse lasts 0.19 to 0.54 us over the corners and crossings (0.28 to 0.44 us at the five corners), and at its end in the wake cases o1 stands 3 to 30 mV above its working value with the outputs at 62 to 102% of their final current. The loop then takes the rest in 0.2 to 0.8 us; at fast_hot the replica leaves the outputs 2% high and they ring once by 2 to 6%. The slowest cases are ff_wcs_hot_low and ss_wcs_hot_low, where the pulse is longest and the outputs sit at 65 to 70% until it ends. During the 100 us ramps at ff_wcs_hot_low and fast_hot su stays below half the supply and the loop starts on its own; at the other corners and crossings su rises once at 23 to 53 us and falls once 5 to 28 us later. At the falling enable edge the outputs jump to 24 to 30 uA for less than 2 ns (about 15 fC) at the five corners, read in the wake bench's off-time cases; no row covers that edge and its cause was not traced.
 
@@ -261,7 +261,7 @@ With MFEED drawn, the supply_step bench on the extracted core gives 2.22% at slo
 Crossings outside CI
 --------------------
 
-make crossings runs the function, trimmed, supply, margins, wake, powerdown, active, loop, startup and supply_step benches at sf_hot_low (sf, 1.08 V, 110 C), sf_cold_high (sf, 1.32 V, 0 C), fs_hot_low, fs_cold_high, ss_wcs_hot_low (ss, wcs passives, 1.08 V, 110 C) and ff_bcs_cold_high (ff, bcs passives, 1.32 V, 0 C), with the typical passives where none are named. The run below is the one on the circuit as it stands, with the o1 pre-charge and the 2 um long release devices (Slow first wake-up, start-up dwell and a limit cycle of the injector), on the extracted core with the other cells on their schematics, without mismatch samples. Every run gave a value. Two rows were missed, the 100 mV steps (3.26 to 4.68%, 4.68% at sf_cold_high) and the brown-out peak (41 to 242%). After MFEED went in (Layout share of the 100 mV steps), the supply_step and loop benches were run again at the six crossings: the 100 mV steps give 1.81 to 2.32%, the full-range steps 3.8 to 4.4% and the phase margin 65.0 deg at worst (ff_bcs_cold_high), and the brown-out peak (40 to 241%) stays on signoff/pending. The table keeps the other rows of the first run. The wake-up now includes the first enable after power-on and a settled power-down, and start-up after the 1 us ramp takes 1.17 us at worst, against 9.83 us at fs_hot_low in the run before the pre-charge. The enable overshoot is 14.0% at ff_bcs_cold_high, after 20 ns of power-down, against 11.4% in the run before the pre-charge. Its waveform shows vcas lifted to 0.68 V by its pre-charge against 0.57 V working, pg down to 0.76 V against 0.81 V working after the injector lets go, and vr up to 0.53 V against 0.41 V, so the outputs stand highest at the end of the pulse and the loop brings them back within 0.15 us.
+make crossings runs the function, trimmed, supply, margins, wake, powerdown, active, loop, startup and supply_step benches at sf_hot_low (sf, 1.08 V, 110 C), sf_cold_high (sf, 1.32 V, 0 C), fs_hot_low, fs_cold_high, ss_wcs_hot_low (ss, wcs passives, 1.08 V, 110 C) and ff_bcs_cold_high (ff, bcs passives, 1.32 V, 0 C), with the typical passives where none are named. The run below is the one on the circuit as it stands, with the o1 pre-charge, the 2 um long release devices (Slow first wake-up, start-up dwell and a limit cycle of the injector) and MFEED (Layout share of the 100 mV steps), on the extracted core with the other cells on their schematics, without mismatch samples. Every run gave a value. One row is missed, the brown-out peak (40 to 241%), and it is on signoff/pending. A run before MFEED had missed the 100 mV steps as well (3.26 to 4.68%, 4.68% at sf_cold_high), and the output cascode at ss_wcs_hot_low, 15.4 mV in an earlier run, now keeps 24.3 mV. The wake-up now includes the first enable after power-on and a settled power-down, and start-up after the 1 us ramp takes 1.17 us at worst, against 9.83 us at fs_hot_low in the run before the pre-charge. The enable overshoot is 17.4% at ff_bcs_cold_high after 20 ns of power-down, against 14.0% before MFEED and 11.4% before the pre-charge, so this row keeps only 2.6 points there. Its waveform shows vcas lifted to 0.68 V by its pre-charge against 0.57 V working, pg down to 0.75 V against 0.81 V working after the injector lets go, and vr up to 0.56 V against 0.41 V, so the outputs stand highest at the end of the pulse and the loop brings them back within 0.15 us.
 
 .. list-table::
    :header-rows: 1
@@ -294,10 +294,10 @@ make crossings runs the function, trimmed, supply, margins, wake, powerdown, act
      - 1.36 us
      - ss_wcs_hot_low
    * - wake_overshoot
-     - 14.0%
+     - 17.4%
      - ff_bcs_cold_high, 20 ns off
    * - pd_supply (supply and pins)
-     - 66.0 nA
+     - 66.5 nA
      - fs_hot_low
    * - pd_output, pd_output_unpowered
      - 0.70 nA, 0.70 nA
@@ -305,19 +305,19 @@ make crossings runs the function, trimmed, supply, margins, wake, powerdown, act
    * - active
      - 37.4 uA
      - fs_hot_low
-   * - stability (chosen code and codes 0 and 31), with MFEED
+   * - stability (chosen code and codes 0 and 31)
      - 65.0 deg
      - ff_bcs_cold_high
    * - startup, startup_2us
      - 1.17 us
      - ss_wcs_hot_low, 1 us ramp
-   * - step_dev, with MFEED
+   * - step_dev
      - 2.32%
      - sf_cold_high
-   * - fullstep_dev, with MFEED
+   * - fullstep_dev
      - 4.43%
      - sf_cold_high
-   * - brownout_peak (missed), with MFEED
+   * - brownout_peak (missed)
      - 241%
      - sf_cold_high
 

@@ -77,7 +77,7 @@ One row is missed, the brown-out peak, and it is listed on signoff/pending with 
 
 `signoff run signoff/cobble_core.toml` passes on the core alone: zero DRC errors in the kit's deck, an LVS match, 74.4 deg of loop phase margin at its worst corner (ss_bcs_cold) on the extracted core, and the planted layout fault caught. The project's own latch-up script gives 15.4 um as the largest distance from N+ to a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. The sign-off also applies two planted circuit faults: the o1 pre-charge switches wired to the enable instead of the pulse, caught by the function row (7.9% at tt), and trim bits 3 and 4 exchanged in the ladder, caught by the model row (10.9 to 18.7%).
 
-From `make trim-range` (extracted core, an earlier run on the same loop and mirror), the typical die covers 14.1 to 28.7 uA from code 0 to code 31 and lands on code 17, where the step is 2.3%. The fifteen crossings of MOS and resistor corners land on codes 5 to 27. Before trim, code 16 lies 2.9% below 20 uA on the typical die and 25% below to 25% above over those crossings (untrimmed, 27 C, 1.2 V). The model bench's block runs of this sign-off give the same currents at codes 0, 16 and 31. `make crossings` on the circuit as it stands (extracted core, the six crossings, no mismatch samples) meets every row but the brown-out peak (241% at sf_cold_high), which is on signoff/pending; its wake-up is 1.36 us and its start-up 1.17 us at worst (ss_wcs_hot_low), and its enable overshoot 14.0% (ff_bcs_cold_high). The 100 mV steps (1.81 to 2.32%) and the phase margin (65.0 deg at ff_bcs_cold_high) come from the supply_step and loop benches run again there with MFEED. The results of both runs are in doc/design_notes.rst.
+From `make trim-range` (extracted core, an earlier run on the same loop and mirror), the typical die covers 14.1 to 28.7 uA from code 0 to code 31 and lands on code 17, where the step is 2.3%. The fifteen crossings of MOS and resistor corners land on codes 5 to 27. Before trim, code 16 lies 2.9% below 20 uA on the typical die and 25% below to 25% above over those crossings (untrimmed, 27 C, 1.2 V). The model bench's block runs of this sign-off give the same currents at codes 0, 16 and 31. `make crossings` on the circuit as it stands (extracted core, the six crossings, no mismatch samples) meets every row but the brown-out peak (241% at sf_cold_high), which is on signoff/pending. Its wake-up is 1.36 us and its start-up 1.17 us at worst (ss_wcs_hot_low), the 100 mV steps reach 2.32% (sf_cold_high), the phase margin is 65.0 deg and the enable overshoot 17.4% (ff_bcs_cold_high). The results of both runs are in doc/design_notes.rst.
 
 ![Layout of cobble_core](doc/layout_cobble_core.png)
 

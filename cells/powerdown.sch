@@ -237,3 +237,58 @@ C {sg13g2_pr/cap_cpara.sym} 3000 1550 0 0 {name=C13 model=cparasitic C=10f spice
 C {lab_pin.sym} 3000 1520 0 1 {name=l933 lab=xr}
 C {lab_pin.sym} 3000 1580 0 1 {name=l934 lab=vss}
 T {wire load} 2960 1600 0 0 0.2 0.2 {}
+
+T {headroom detector} -60 1980 0 0 0.4 0.4 {}
+T {holds the pre-charge pulse while the output stage MNTC-MNT lacks headroom, which is when the op-amp winds o1 down; the pulse then runs once more after the supply returns} -60 2030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2150 0 0 {name=MHD l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2120 0 1 {name=l941 lab=headroom}
+C {lab_pin.sym} -20 2150 0 0 {name=l942 lab=vcas}
+C {lab_pin.sym} 20 2180 0 1 {name=l943 lab=pg}
+C {lab_pin.sym} 20 2150 0 1 {name=l944 lab=vss}
+T {conducts once vcas - pg passes 0.45 V at ss, 0 C and 0.25 V at ff, 110 C at 1.08 V, and about 0.1 V less at 0.7 V; working values are -0.14 to 0.28 V, dips 0.26 to 0.58 V} -60 2200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2150 0 0 {name=MHU l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2180 0 1 {name=l945 lab=headroom}
+C {lab_pin.sym} 380 2150 0 0 {name=l946 lab=vss}
+C {lab_pin.sym} 420 2120 0 1 {name=l947 lab=vdd}
+C {lab_pin.sym} 420 2150 0 1 {name=l948 lab=vdd}
+T {weak pull-up; it rises with the supply, so the trip falls in a dip} 340 2200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2150 0 0 {name=MBP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2180 0 1 {name=l949 lab=brownout}
+C {lab_pin.sym} 780 2150 0 0 {name=l950 lab=headroom}
+C {lab_pin.sym} 820 2120 0 1 {name=l951 lab=vdd}
+C {lab_pin.sym} 820 2150 0 1 {name=l952 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2150 0 0 {name=MBN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2120 0 1 {name=l953 lab=brownout}
+C {lab_pin.sym} 1180 2150 0 0 {name=l954 lab=headroom}
+C {lab_pin.sym} 1220 2180 0 1 {name=l955 lab=vss}
+C {lab_pin.sym} 1220 2150 0 1 {name=l956 lab=vss}
+T {inverter of the detector, small since it only drives MBR, MHI and MHP-MHN} 740 2200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2150 0 0 {name=MBR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2120 0 1 {name=l957 lab=ramp_pulse}
+C {lab_pin.sym} 1580 2150 0 0 {name=l958 lab=brownout}
+C {lab_pin.sym} 1620 2180 0 1 {name=l959 lab=vss}
+C {lab_pin.sym} 1620 2150 0 1 {name=l960 lab=vss}
+T {empties the ramp like M10, so the pulse stays on} 1540 2200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2150 0 0 {name=MHP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 2180 0 1 {name=l961 lab=hold_n}
+C {lab_pin.sym} 1980 2150 0 0 {name=l962 lab=brownout}
+C {lab_pin.sym} 2020 2120 0 1 {name=l963 lab=vdd}
+C {lab_pin.sym} 2020 2150 0 1 {name=l964 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2150 0 0 {name=MHN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 2120 0 1 {name=l965 lab=hold_n}
+C {lab_pin.sym} 2380 2150 0 0 {name=l966 lab=brownout}
+C {lab_pin.sym} 2420 2180 0 1 {name=l967 lab=vss}
+C {lab_pin.sym} 2420 2150 0 1 {name=l968 lab=vss}
+T {second inverter, drives MHO} 1940 2200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 2150 0 0 {name=MHO l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 2180 0 1 {name=l969 lab=o1}
+C {lab_pin.sym} 2780 2150 0 0 {name=l970 lab=hold_n}
+C {lab_pin.sym} 2820 2120 0 1 {name=l971 lab=vdd}
+C {lab_pin.sym} 2820 2150 0 1 {name=l972 lab=vdd}
+T {turns M6 off while tripped; thin oxide, since a thick-oxide pull-up does not conduct at 0.5 V, and 0.5 um long so it leaks under 1 nA into o1 at ff, 110 C} 2740 2200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 2150 0 0 {name=MHI l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3220 2120 0 1 {name=l973 lab=pg}
+C {lab_pin.sym} 3180 2150 0 0 {name=l974 lab=brownout}
+C {lab_pin.sym} 3220 2180 0 1 {name=l975 lab=vss}
+C {lab_pin.sym} 3220 2150 0 1 {name=l976 lab=vss}
+T {as the start-up injector: keeps pg low while M6 is off, so the detector stays tripped until the supply is back} 3140 2200 0 0 0.2 0.2 {}

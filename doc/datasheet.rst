@@ -74,7 +74,7 @@ Supply steps and brown-outs
 
 The outputs hold through supply steps inside the range. The supply-step bench trims the die, keeps en and the trim pins on the stepped supply, and steps the supply by 100 mV with 10 ns edges at both ends of the range and over the full range with 100 ns edges. The rows step_dev and fullstep_dev in the table below give the largest deviation from the final current, and step_settle_us in the bench's output the time back within 1%.
 
-After a brown-out the outputs overshoot. After 10 us at 0.7 or 0.5 V and a return in 100 ns, the outputs exceed their final current by up to the brownout_peak figure below before they settle, because the op-amp's integrator winds up while the loop is out of regulation. The project's 20% limit on it is not met and is listed as open. A next stage that must not see this should hold off after a supply dip, for example by the enable.
+A brown-out is held off like a power-down. When the supply falls so far that the op-amp's output stage loses its headroom (vcas - pg above a threshold that follows MNTC), a detector in the power-down cell turns the op-amp's second stage off, keeps the pre-charge pulse on, and lets the start-up injector hold pg low. In a dip the outputs fall to 0 to 10 uA. When the supply returns the detector lets go, the pulse runs once more, and the outputs rise to their final current within 0.5 to 1.1 us. After 10 us at 0.7 or 0.5 V and a return in 100 ns they exceed their final current by at most 5.8% (fast_hot) at the five corners, from signoff sim of the supply-step bench on the extracted core.
 
 .. image:: plot_fullstep.png
 

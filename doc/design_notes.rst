@@ -176,7 +176,16 @@ The attempts, all at the five corners on the schematic unless named:
 #. MNT and MNTC smaller: 47 to 66%.
 #. A current limit in series with M6 (MLIM, gate on the op-amp output, 4 um long), which passes at most a fixed multiple of the current that MPD asks for. At 3.6 um wide it held the brown-out to 1.8 to 15.5% with the steps met. At 110 C, though, it limited in regulation. The box coefficient at fast_hot and ff_wcs_hot_low rose to 263 to 299 ppm/C at 3.2 um, 185 to 221 ppm/C at 3.6 um and 152 to 189 ppm/C at 4 um, one mismatch sample read 84% off, start-up took 13.6 to 17.2 us at ff_wcs_hot_low and the wake-up peak reached 33% there. At 4.8 um it stopped limiting at ss_bcs_cold (28.7%). It was taken out.
 
-The row stays on signoff/pending with the figures of the sign-off run. A hold of o1 during a dip, from a detector that treats the loss of regulation like a power-down, is the next thing to try.
+The circuit with the o1 pre-charge was read again with the op-amp's output stage saved (supply_step deck, extracted core). Once the supply falls below about V_SG of the sources plus 0.25 V, pg has to sit so low that MNTC and MNT leave saturation, and the op-amp makes up for the lost gain by driving M6 harder. In the 0.7 V dip at ss_bcs_cold pg is at 0.08 V, nt at 0.07 V against 0.29 V working, vdd - o1 at 0.435 V against 0.409 V, and nd shows M6 at about twice its working current, while the outputs sit at 11.4 uA. At ff_wcs_hot_low the loop still regulates in the same dip (outputs at 20.3 uA, vr within 3 mV of vg), yet M6 again carries about twice its current with nt at 0.13 V. On the return o1 follows vdd through the compensation capacitor, so M6 keeps that current until the op-amp has moved o1 back, 0.3 to 0.5 us later, and pg follows M6 through MPD: the outputs reach 30 uA at ss_bcs_cold and 27 uA at ff_wcs_hot_low. In the 0.5 V dip at ss_bcs_cold the loop stops, su comes back, and o1 and pg fall to about 15 mV. The return lifts o1 only to 0.59 V (vdd - o1 = 0.49 V), and the outputs reach 54 uA. The wind-up of M6 is therefore the cause, and pg's own lag behind the 100 ns edge is small beside it: with M6 held off through the return (trial 8 below) the outputs rise to their final value without overshoot.
+
+The next trials add a headroom detector to the power-down cell, outside the drawn core. MHD (0.15 um by 4 um, gate on vcas, source on pg) pulls the node headroom down against MHU (0.15 um by 20 um, gate on vss) once vcas - pg passes 0.45 V at ss, 0 C or 0.25 V at ff, 110 C (1.08 V, DC sweep with the source on vss). MHU's current falls with the supply, so the trip falls by about 0.1 V in a dip to 0.7 V. vcas - pg is -0.14 to 0.28 V in regulation over the five corners, about 0.39 V at ss_bcs_cold while the pulse pre-charges vcas on a wake, and 0.26 to 0.58 V in the dips. Since MHD compares the gate of MNTC with its drain, the trip follows MNTC over process and temperature. An inverter gives brownout, and MBR, like M10, empties the pulse ramp while it is high, so the pulse stays on through a dip and runs once more after it. Figures from signoff sim ... supply_step at the five corners, extracted core:
+
+7. Pulse held by the detector alone: 30% (0.7 V) and 105% (0.5 V) at ss_bcs_cold, 85% at slow_cold, 32% at tt, 4.3% at fast_hot and 0.1% at ff_wcs_hot_low. At ss and 0 C the thick-oxide switches MSS and MSR hardly conduct at 0.7 V, so the replica did not hold o1 (vdd - o1 = 0.43 V), and M6 still carried about twice its current through the return edge.
+8. In addition MHO, a thin-oxide PMOS of 1 um by 0.5 um behind a second inverter, pulls o1 to vdd while the detector is tripped, which turns M6 off: at most 0.1% at ss_bcs_cold, slow_cold, tt and ff_wcs_hot_low and 11.8% at fast_hot, at most 6.9% at the six crossings (ff_bcs_cold_high). At the cold corners and tt the loop stops in the dip, su comes back, its injector keeps pg low, and the hold lasts the whole dip. At fast_hot su stays low, the detector only half trips (headroom between 0.4 and 0.7 V at a 0.7 V supply), the pulse restarts every 1 to 3 us, and the return found the loop between two pulses.
+9. In addition MHI, a copy of the start-up injector with its gate on brownout, pulls pg down while tripped: 5.8% at fast_hot, at most 0.1% at the other four corners. At fast_hot the detector still half trips, and the peak comes at the end of the last pulse, 0.3 us after the return, with vcas pre-charged to 0.56 V against 0.46 V working, as in a wake.
+10. MHD 1 um long instead of 4 um: 6.4% at fast_hot, and the detector still half trips there. MHD stays 4 um long for its margin against the wake's vcas pre-charge at ss_bcs_cold.
+
+The circuit keeps trial 9. With it, at the five corners (signoff sim, extracted core, no mismatch samples), the 100 mV steps are 3.11 to 4.98% and the full-range step 5.95 to 7.32%, as before. The wake-up takes 0.59 to 1.19 us with at most 6.1% overshoot (fast_hot), start-up after the 1 us ramp 0.38 to 0.96 us, the phase margin is 68.1 deg at worst (ss_bcs_cold, code 0), and the box coefficient is 36.1 ppm/C at worst with the outputs at 0.55 and 0.8 V (ss_bcs_cold, 1.32 V) and 38.8 ppm/C with them at 1.0 V (fast_hot, 1.08 V). Function, active current and power-down current kept their figures, the power-down supply within 6 nA (152.5 nA at fast_hot). At the six crossings the brown-out peak is at most 11.3% (ff_bcs_cold_high, 0.7 V dip), where the outputs peak at the end of the last pulse with vcas pre-charged to 0.67 V against 0.57 V working, the same cause as that crossing's 14.0% wake overshoot. The wake-up there is at most 1.36 us and start-up 1.18 us (ss_wcs_hot_low). MHO leaks 0.8 nA into o1 at ff, 110 C and 1.32 V. In a dip the outputs fall to 0 to 10 uA instead of following the supply. After the return they are back within 1% in 0.5 to 1.1 us at the five corners and in up to 3.6 us at the crossings (ss_wcs_hot_low, fs_hot_low), rising without overshoot. The trim search's operating points now fall back to ngspice's transient operating point at every code of the supply-step bench (six per run, against none to five before), since source stepping ramps the supply through the detector's trip; the chosen codes did not change.
 
 Trim switches tilted the temperature coefficient
 ------------------------------------------------

@@ -181,8 +181,8 @@ A review of the signed-off design read the netlists, the drawn core and the wave
    * - S2
      - After 10 us at 0.7 or 0.5 V the outputs overshoot once the supply returns.
      - risks the next stage after a brown-out
-     - Not met. Six attempts are recorded in doc/design_notes.rst (Brown-out overshoot). A current limit in the output stage met the row but broke the temperature coefficient at 110 C and was taken out.
-     - supply_step bench, row brownout_peak, listed on signoff/pending with the figure of the sign-off run.
+     - A detector in the power-down cell compares vcas with pg, the gate and drain of MNTC. While the output stage lacks headroom it turns M6 off, holds the pre-charge pulse on and pulls pg down like the start-up injector, so the pulse runs again after the supply returns. Ten attempts are recorded in doc/design_notes.rst (Brown-out overshoot); a current limit in the output stage broke the temperature coefficient at 110 C and was taken out.
+     - supply_step bench, row brownout_peak (at most 5.8% at the five corners in signoff sim, not yet in a sign-off run). Wake, start-up, loop and trimmed benches at every corner.
    * - S3
      - At ss with bcs passives and 1.08 V the thick-oxide leg switch between unit and cascode has V_GS 1 mV above V_th and drops 110 mV, so the supply sets the units' V_DS.
      - risks iout_trimmed and supply

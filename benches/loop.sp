@@ -9,6 +9,7 @@ xstart vdd 0 li vr nbias ena startup
 xpd vdd 0 en li vg vcas nbias o1 ena powerdown
 vinj lo li dc 0 ac 0
 .nodeset v(xpd.ramp_pulse)=1.2 v(xpd.pulse_armed)=0 v(xpd.pulse_n)=1.2 v(xpd.pulse)=0
+.nodeset v(xpd.headroom)=1.2 v(xpd.brownout)=0 v(xpd.hold_n)=1.2
 .nodeset v(vg)=0.45 v(vr)=0.45 v(li)=0.55 v(vcas)=0.65 v(nbias)=0.38 v(o1)=0.77 v(xstart.su)=0 v(xstart.sub)=1.2
 iinj 0 li dc 0 ac 0
 

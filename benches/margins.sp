@@ -12,6 +12,7 @@ xstart vdd 0 pg vr nbias ena startup
 xpd vdd 0 en pg vg vcas nbias o1 ena powerdown
 .nodeset v(vg)=0.45 v(vr)=0.45 v(pg)=0.55 v(vcas)=0.6 v(nbias)=0.38 v(o1)=0.77 v(xstart.su)=0 v(xstart.sub)=1.2
 .nodeset v(xpd.ramp_pulse)=1.2 v(xpd.pulse_armed)=0 v(xpd.pulse_n)=1.2 v(xpd.pulse)=0
+.nodeset v(xpd.headroom)=1.2 v(xpd.brownout)=0 v(xpd.hold_n)=1.2
 
 .param vdd=1.2 vout=0.8
 vsup vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})

@@ -262,7 +262,7 @@ C {lab_pin.sym} 1220 2120 0 1 {name=l953 lab=brownout}
 C {lab_pin.sym} 1180 2150 0 0 {name=l954 lab=headroom}
 C {lab_pin.sym} 1220 2180 0 1 {name=l955 lab=vss}
 C {lab_pin.sym} 1220 2150 0 1 {name=l956 lab=vss}
-T {inverter of the detector, small since it only drives MBR, MHI and MHP-MHN} 740 2200 0 0 0.2 0.2 {}
+T {inverter of the detector, small since it only drives MBR and MHP-MHN} 740 2200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2150 0 0 {name=MBR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 2120 0 1 {name=l957 lab=ramp_pulse}
 C {lab_pin.sym} 1580 2150 0 0 {name=l958 lab=brownout}
@@ -286,9 +286,3 @@ C {lab_pin.sym} 2780 2150 0 0 {name=l970 lab=hold_n}
 C {lab_pin.sym} 2820 2120 0 1 {name=l971 lab=vdd}
 C {lab_pin.sym} 2820 2150 0 1 {name=l972 lab=vdd}
 T {turns M6 off while tripped; thin oxide, since a thick-oxide pull-up does not conduct at 0.5 V, and 0.5 um long so it leaks under 1 nA into o1 at ff, 110 C} 2740 2200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 2150 0 0 {name=MHI l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 2120 0 1 {name=l973 lab=pg}
-C {lab_pin.sym} 3180 2150 0 0 {name=l974 lab=brownout}
-C {lab_pin.sym} 3220 2180 0 1 {name=l975 lab=vss}
-C {lab_pin.sym} 3220 2150 0 1 {name=l976 lab=vss}
-T {as the start-up injector: keeps pg low while M6 is off, so the detector stays tripped until the supply is back} 3140 2200 0 0 0.2 0.2 {}

@@ -67,14 +67,14 @@ Power-down and wake-up
 
 With en low, the buffered enable opens the mirror's leg switches (thick-oxide NMOS), turns off every source of the loop by pulling pg to vdd, and discharges vg, vcas and nbias. The trim bits and the op-amp's second stage are gated by the same buffered enable. A weak PMOS holds the op-amp's first-stage output o1 at vdd, so every node has a defined state however long the power-down lasts and at the first enable after power-on.
 
-A rising enable edge releases the loop and starts a one-shot pulse of 0.28 to 0.44 us at the five corners (0.19 to 0.54 us at the six crossings). During the pulse a current of about 1 uA pre-charges vcas, and o1 is tied to a diode-connected copy of the op-amp's second stage (eight times M6, fed through an rppd resistor). This brings o1 to within 3 to 30 mV of its working value and the outputs to 62 to 102% of their final current by the end of the pulse. The start-up cell pulls pg down and feeds the op-amp's tail until vr reaches a third to two thirds of its working value, and a latch keeps it released unless vr falls again by about 50 mV. When the pulse ends the loop takes over, and the outputs settle within 1% in 0.5 to 1.2 us at the five corners with at most 6.5% of overshoot, and in up to 1.36 us with up to 17% of overshoot (ff_bcs_cold_high, after 20 ns of power-down) at the crossings. The same holds after a power-down of any length, including the first enable after power-on. With en tied high the outputs settle within 1% at most 0.94 us after a 1 us supply ramp reaches 95% of its final value (1.17 us at the crossings), at most 1.81 us after a 10 us ramp, and before a 100 us ramp reaches 95%. These figures are from signoff run signoff/cobble_bias.toml and make crossings on the extracted core with the other cells on their schematics, the 10 us ramp from one signoff sim run of the startup bench at the five corners.
+A rising enable edge releases the loop and starts a one-shot pulse of 0.28 to 0.44 us at the five corners (0.19 to 0.54 us at the six crossings). During the pulse a current of about 1 uA pre-charges vcas, and o1 is tied to a diode-connected copy of the op-amp's second stage (eight times M6, fed through an rppd resistor). This brings o1 to within 3 to 30 mV of its working value and the outputs to 62 to 102% of their final current by the end of the pulse. The start-up cell pulls pg down and feeds the op-amp's tail until vr reaches a third to two thirds of its working value, and a latch keeps it released unless vr falls again by about 50 mV. When the pulse ends the loop takes over, and the outputs settle within 1% in 0.5 to 1.2 us at the five corners with at most 6.5% of overshoot, and in up to 1.37 us with up to 17% of overshoot (ff_bcs_cold_high, after 20 ns of power-down) at the crossings. The same holds after a power-down of any length, including the first enable after power-on. With en tied high the outputs settle within 1% at most 0.96 us after a 1 us supply ramp reaches 95% of its final value (1.18 us at the crossings), at most 1.81 us after a 10 us ramp, and before a 100 us ramp reaches 95%. These figures are from signoff run signoff/cobble_bias.toml and make crossings on the extracted core with the other cells on their schematics, the 10 us ramp from one signoff sim run of the startup bench at the five corners.
 
 Supply steps and brown-outs
 ---------------------------
 
 The outputs hold through supply steps inside the range. The supply-step bench trims the die, keeps en and the trim pins on the stepped supply, and steps the supply by 100 mV with 10 ns edges at both ends of the range and over the full range with 100 ns edges. The rows step_dev and fullstep_dev in the table below give the largest deviation from the final current, and step_settle_us in the bench's output the time back within 1%.
 
-A brown-out is held off like a power-down. When the supply falls so far that the op-amp's output stage loses its headroom (vcas - pg above a threshold that follows MNTC), a detector in the power-down cell turns the op-amp's second stage off, keeps the pre-charge pulse on, and lets the start-up injector hold pg low. In a dip the outputs fall to 0 to 10 uA. When the supply returns the detector lets go, the pulse runs once more, and the outputs rise to their final current within 0.5 to 1.1 us. After 10 us at 0.7 or 0.5 V and a return in 100 ns they exceed their final current by at most 5.8% (fast_hot) at the five corners, from signoff sim of the supply-step bench on the extracted core.
+A brown-out is held off like a power-down. When the supply falls so far that the op-amp's output stage loses its headroom (vcas - pg above a threshold that follows MNTC), a detector in the power-down cell turns the op-amp's second stage off and keeps the pre-charge pulse on. In a dip to 0.7 V the outputs fall to 3 to 12 uA, and at fast_hot and at the sf and fs crossings the pulse restarts every 1 to 3 us, so they follow a sawtooth. In a dip to 0.5 V they fall below 4 uA. When the supply returns the detector lets go, the pulse runs once more, and the outputs settle within 1% in 0.5 to 1.0 us at the five corners and in up to 3.3 us at the crossings (fs_hot_low). After 10 us at 0.7 or 0.5 V and a return in 100 ns they exceed their final current by at most 0.1% at the five corners and 3.3% at the crossings (sf_cold_high). These figures are from signoff run signoff/cobble_bias.toml and make crossings, extracted core.
 
 .. image:: plot_fullstep.png
 

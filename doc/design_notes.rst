@@ -182,10 +182,10 @@ The next trials add a headroom detector to the power-down cell, outside the draw
 
 7. Pulse held by the detector alone: 30% (0.7 V) and 105% (0.5 V) at ss_bcs_cold, 85% at slow_cold, 32% at tt, 4.3% at fast_hot and 0.1% at ff_wcs_hot_low. At ss and 0 C the thick-oxide switches MSS and MSR hardly conduct at 0.7 V, so the replica did not hold o1 (vdd - o1 = 0.43 V), and M6 still carried about twice its current through the return edge.
 8. In addition MHO, a thin-oxide PMOS of 1 um by 0.5 um behind a second inverter, pulls o1 to vdd while the detector is tripped, which turns M6 off: at most 0.1% at ss_bcs_cold, slow_cold, tt and ff_wcs_hot_low and 11.8% at fast_hot, at most 6.9% at the six crossings (ff_bcs_cold_high). At the cold corners and tt the loop stops in the dip, su comes back, its injector keeps pg low, and the hold lasts the whole dip. At fast_hot su stays low, the detector only half trips (headroom between 0.4 and 0.7 V at a 0.7 V supply), the pulse restarts every 1 to 3 us, and the return found the loop between two pulses.
-9. In addition MHI, a copy of the start-up injector with its gate on brownout, pulls pg down while tripped: 5.8% at fast_hot, at most 0.1% at the other four corners. At fast_hot the detector still half trips, and the peak comes at the end of the last pulse, 0.3 us after the return, with vcas pre-charged to 0.56 V against 0.46 V working, as in a wake.
-10. MHD 1 um long instead of 4 um: 6.4% at fast_hot, and the detector still half trips there. MHD stays 4 um long for its margin against the wake's vcas pre-charge at ss_bcs_cold.
+9. In addition MHI, a copy of the start-up injector with its gate on brownout, pulls pg down while tripped: 5.8% at fast_hot, at most 0.1% at the other four corners. At fast_hot the detector still half trips, and the peak comes at the end of the last pulse, 0.3 us after the return, with vcas pre-charged to 0.56 V against 0.46 V working, as in a wake. In the sign-off run with MFEED, though, MHI latched the detector in regulation at ss_bcs_cold and 1.08 V: at one end of the trim range pg sits low enough to start the trip, MHI then pulls pg further down, and the margins bench read vr 178 mV below vg with the outputs at 0.55 V (145 mV at 0.8 V). The model bench's block run at ff_wcs_hot_low found no transient operating point with it either. MHI was taken out again.
+10. MHD 1 um long instead of 4 um, with MHI: 6.4% at fast_hot, and the detector still half trips there. MHD stays 4 um long for its margin against the wake's vcas pre-charge at ss_bcs_cold.
 
-The circuit keeps trial 9. With it, at the five corners (signoff sim, extracted core, no mismatch samples), the 100 mV steps are 3.11 to 4.98% and the full-range step 5.95 to 7.32%, as before. The wake-up takes 0.59 to 1.19 us with at most 6.1% overshoot (fast_hot), start-up after the 1 us ramp 0.38 to 0.96 us, the phase margin is 68.1 deg at worst (ss_bcs_cold, code 0), and the box coefficient is 36.1 ppm/C at worst with the outputs at 0.55 and 0.8 V (ss_bcs_cold, 1.32 V) and 38.8 ppm/C with them at 1.0 V (fast_hot, 1.08 V). Function, active current and power-down current kept their figures, the power-down supply within 6 nA (152.5 nA at fast_hot). At the six crossings the brown-out peak is at most 11.3% (ff_bcs_cold_high, 0.7 V dip), where the outputs peak at the end of the last pulse with vcas pre-charged to 0.67 V against 0.57 V working, the same cause as that crossing's 14.0% wake overshoot. The wake-up there is at most 1.36 us and start-up 1.18 us (ss_wcs_hot_low). MHO leaks 0.8 nA into o1 at ff, 110 C and 1.32 V. In a dip the outputs fall to 0 to 10 uA instead of following the supply. After the return they are back within 1% in 0.5 to 1.1 us at the five corners and in up to 3.6 us at the crossings (ss_wcs_hot_low, fs_hot_low), rising without overshoot. The trim search's operating points now fall back to ngspice's transient operating point at every code of the supply-step bench (six per run, against none to five before), since source stepping ramps the supply through the detector's trip; the chosen codes did not change.
+The circuit keeps trial 8, with MFEED in the core. In the sign-off run (signoff run signoff/cobble_bias.toml, extracted core) the brown-out peak is at most 0.1% at the five corners, and make crossings gives at most 3.3% (sf_cold_high). The 100 mV steps are 1.74 to 2.51% and the full-range steps 3.72 to 4.77%, the wake-up takes at most 1.19 us with at most 6.4% overshoot (fast_hot), start-up after the 1 us ramp at most 0.96 us, and the box coefficient is 36.1 ppm/C at worst (ss_bcs_cold, 1.32 V). The power-down supply rose to 156 nA at fast_hot (150 nA before), from the detector's devices. MHO leaks 0.8 nA into o1 at ff, 110 C and 1.32 V. After the return the outputs are back within 1% in 0.52 to 1.02 us at the five corners and in 0.35 to 3.3 us at the crossings (3.3 us at fs_hot_low, 2.7 us at sf_hot_low), rising without overshoot. The dip waveforms at fs_hot_low and sf_cold_high (make crossings run folders rerun with o1, pg, su, vcas, vr and the pulse saved) show that the detector only half trips in the 0.7 V dip there, as at fast_hot: the pulse restarts five to seven times in the 10 us, and the outputs follow a sawtooth between 3 and 12 uA. After the 0.5 V dip su engages and releases three times at fs_hot_low before it stays released, while the outputs climb to their final value in 3.3 us. Neither is bounded by a row, and neither was worked on. With the detector the loop bench at tt found no operating point (source stepping ramps the supply through the trip), so the benches now nodeset the detector's nodes at their enabled state, as they do the pulse timer. The trim search's operating points of the supply-step bench still fall back to ngspice's transient operating point at every code; the chosen codes did not change.
 
 Trim switches tilted the temperature coefficient
 ------------------------------------------------
@@ -270,7 +270,7 @@ With MFEED drawn, the supply_step bench on the extracted core gives 2.22% at slo
 Crossings outside CI
 --------------------
 
-make crossings runs the function, trimmed, supply, margins, wake, powerdown, active, loop, startup and supply_step benches at sf_hot_low (sf, 1.08 V, 110 C), sf_cold_high (sf, 1.32 V, 0 C), fs_hot_low, fs_cold_high, ss_wcs_hot_low (ss, wcs passives, 1.08 V, 110 C) and ff_bcs_cold_high (ff, bcs passives, 1.32 V, 0 C), with the typical passives where none are named. The run below is the one on the circuit as it stands, with the o1 pre-charge, the 2 um long release devices (Slow first wake-up, start-up dwell and a limit cycle of the injector) and MFEED (Layout share of the 100 mV steps), on the extracted core with the other cells on their schematics, without mismatch samples. Every run gave a value. One row is missed, the brown-out peak (40 to 241%), and it is on signoff/pending. A run before MFEED had missed the 100 mV steps as well (3.26 to 4.68%, 4.68% at sf_cold_high), and the output cascode at ss_wcs_hot_low, 15.4 mV in an earlier run, now keeps 24.3 mV. The wake-up now includes the first enable after power-on and a settled power-down, and start-up after the 1 us ramp takes 1.17 us at worst, against 9.83 us at fs_hot_low in the run before the pre-charge. The enable overshoot is 17.4% at ff_bcs_cold_high after 20 ns of power-down, against 14.0% before MFEED and 11.4% before the pre-charge, so this row keeps only 2.6 points there. Its waveform shows vcas lifted to 0.68 V by its pre-charge against 0.57 V working, pg down to 0.75 V against 0.81 V working after the injector lets go, and vr up to 0.56 V against 0.41 V, so the outputs stand highest at the end of the pulse and the loop brings them back within 0.15 us.
+make crossings runs the function, trimmed, supply, margins, wake, powerdown, active, loop, startup and supply_step benches at sf_hot_low (sf, 1.08 V, 110 C), sf_cold_high (sf, 1.32 V, 0 C), fs_hot_low, fs_cold_high, ss_wcs_hot_low (ss, wcs passives, 1.08 V, 110 C) and ff_bcs_cold_high (ff, bcs passives, 1.32 V, 0 C), with the typical passives where none are named. The run below is the one on the circuit as it stands, with the o1 pre-charge, the 2 um long release devices (Slow first wake-up, start-up dwell and a limit cycle of the injector), MFEED (Layout share of the 100 mV steps) and the headroom detector (Brown-out overshoot), on the extracted core with the other cells on their schematics, without mismatch samples. Every run gave a value and every row is met. Runs before MFEED and the detector had missed the 100 mV steps (3.26 to 4.68%, 4.68% at sf_cold_high) and the brown-out peak (40 to 242%), and the output cascode at ss_wcs_hot_low, 15.4 mV in an earlier run, now keeps 24.3 mV. The wake-up now includes the first enable after power-on and a settled power-down, and start-up after the 1 us ramp takes 1.18 us at worst, against 9.83 us at fs_hot_low in the run before the pre-charge. The enable overshoot is 17.4% at ff_bcs_cold_high after 20 ns of power-down, against 14.0% before MFEED and 11.4% before the pre-charge, so this row keeps only 2.6 points there. Its waveform shows vcas lifted to 0.68 V by its pre-charge against 0.57 V working, pg down to 0.75 V against 0.81 V working after the injector lets go, and vr up to 0.56 V against 0.41 V, so the outputs stand highest at the end of the pulse and the loop brings them back within 0.15 us. After a dip the outputs are back within 1% in 0.35 to 3.3 us (3.3 us at fs_hot_low, 2.7 us at sf_hot_low). This run was made before the benches set nodesets on the detector's nodes; it found an operating point at every crossing without them.
 
 .. list-table::
    :header-rows: 1
@@ -279,34 +279,34 @@ make crossings runs the function, trimmed, supply, margins, wake, powerdown, act
      - Worst at the crossings
      - Where
    * - function
-     - 0.96%
+     - 0.95%
      - fs_hot_low
    * - iout_trimmed (outputs at 0.55 and 0.8 V)
-     - 1.04%
+     - 1.07%
      - fs_hot_low, 1.08 V, 0.8 V
    * - iout_trimmed_high_vout (outputs at 1.0 V)
-     - 1.22%
+     - 1.25%
      - fs_hot_low, 1.08 V
    * - tempco, tempco_50
-     - 28.6 ppm/C
+     - 32.8 ppm/C
      - ff_bcs_cold_high, 1.08 V, 0.8 V
    * - supply
-     - 0.21%
-     - ss_wcs_hot_low, 0 C
+     - 0.26%
+     - sf_hot_low, 110 C
    * - stack_saturation
      - 22.5 mV
      - ff_bcs_cold_high, 1.08 V, 0.55 V
    * - loop_error
-     - 0.85 mV
+     - 0.91 mV
      - fs_hot_low, 1.08 V
    * - wakeup (every power-down time, first enable, settled power-down)
-     - 1.36 us
+     - 1.37 us
      - ss_wcs_hot_low
    * - wake_overshoot
      - 17.4%
      - ff_bcs_cold_high, 20 ns off
    * - pd_supply (supply and pins)
-     - 66.5 nA
+     - 67.2 nA
      - fs_hot_low
    * - pd_output, pd_output_unpowered
      - 0.70 nA, 0.70 nA
@@ -318,7 +318,7 @@ make crossings runs the function, trimmed, supply, margins, wake, powerdown, act
      - 65.0 deg
      - ff_bcs_cold_high
    * - startup, startup_2us
-     - 1.17 us
+     - 1.18 us
      - ss_wcs_hot_low, 1 us ramp
    * - step_dev
      - 2.32%
@@ -326,8 +326,8 @@ make crossings runs the function, trimmed, supply, margins, wake, powerdown, act
    * - fullstep_dev
      - 4.43%
      - sf_cold_high
-   * - brownout_peak (missed)
-     - 241%
+   * - brownout_peak
+     - 3.3%
      - sf_cold_high
 
 Port lists changed from the architecture

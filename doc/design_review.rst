@@ -181,8 +181,8 @@ A review of the signed-off design read the netlists, the drawn core and the wave
    * - S2
      - After 10 us at 0.7 or 0.5 V the outputs overshoot once the supply returns.
      - risks the next stage after a brown-out
-     - A detector in the power-down cell compares vcas with pg, the gate and drain of MNTC. While the output stage lacks headroom it turns M6 off, holds the pre-charge pulse on and pulls pg down like the start-up injector, so the pulse runs again after the supply returns. Ten attempts are recorded in doc/design_notes.rst (Brown-out overshoot); a current limit in the output stage broke the temperature coefficient at 110 C and was taken out.
-     - supply_step bench, row brownout_peak (at most 5.8% at the five corners in signoff sim, not yet in a sign-off run). Wake, start-up, loop and trimmed benches at every corner.
+     - A detector in the power-down cell compares vcas with pg, the gate and drain of MNTC. While the output stage lacks headroom it turns M6 off and holds the pre-charge pulse on, so the pulse runs again after the supply returns (row E1). Ten attempts are recorded in the design notes (Brown-out overshoot); a current limit in the output stage broke the temperature coefficient at 110 C and was taken out.
+     - supply_step bench, row brownout_peak at every corner and in make crossings. Wake, start-up, loop, margins and trimmed benches at every corner.
    * - S3
      - At ss with bcs passives and 1.08 V the thick-oxide leg switch between unit and cascode has V_GS 1 mV above V_th and drops 110 mV, so the supply sets the units' V_DS.
      - risks iout_trimmed and supply
@@ -273,3 +273,33 @@ A review of the design that regulates at every code reran the function bench wit
      - a planted fault that proves nothing
      - Replaced by precharge_held, in which the replica's switches take the enable instead of the pulse, so the fault now tests the new pre-charge.
      - [[fault]] precharge_held (function_tt) in signoff/cobble_bias.toml.
+
+Cases from the review of the supply events
+------------------------------------------
+
+A review of the design with the o1 pre-charge ran the supply-step bench at every corner and crossing and read the op-amp's output stage through the dips and steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - After 10 us at 0.7 or 0.5 V the outputs overshoot by 29 to 180% at the five corners and up to 242% at the crossings. Below about V_SG of the sources plus 0.25 V MNTC and MNT leave saturation, the op-amp drives M6 to about twice its current, and on the return o1 follows vdd through the compensation capacitor, so M6 keeps that current for 0.3 to 0.5 us.
+     - breaks brownout_peak
+     - MHD compares vcas with pg, the gate and drain of MNTC, against the weak MHU, so the trip follows MNTC over process and temperature. While tripped, MBR holds the pre-charge pulse on and MHO holds o1 at vdd, so M6 is off. A copy of the start-up injector on pg latched the detector in regulation at ss_bcs_cold and was taken out.
+     - supply_step bench, row brownout_peak at every corner and in make crossings; margins bench (loop_error at codes 0 and 31, 0 and 110 C) for a trip in regulation; the dip waveforms read at fs_hot_low and sf_cold_high. Not met: in a 0.7 V dip the pulse restarts five to seven times at fast_hot and at the sf and fs crossings, and the outputs settle up to 3.3 us after the return (fs_hot_low), which no row bounds.
+   * - E2
+     - The drawn core adds 1.0 to 1.2 points to the 100 mV steps (4.96% at slow_cold against 3.79% on the schematic), and even the schematic misses 3%.
+     - breaks step_dev
+     - The share is wire capacitance spread over many nets, o1 the largest part. MFEED, a PMOS gate capacitor of 5 um by 4 um from vdd to nt, lets MNTC take less from pg on an edge and cancels the second stage's share. o1's tracks were not moved.
+     - supply_step bench at every corner and in make crossings (step_dev, fullstep_dev); extracted netlist rerun with coupling capacitors taken out (design notes, Layout share of the 100 mV steps); loop bench and stability_core for the margin.
+   * - E3
+     - make crossings found the output cascode at ss_wcs_hot_low with outputs at 0.55 V 15.4 mV from saturation.
+     - risks iout_trimmed
+     - No change in this review. The row has been met in make crossings since the loop was resized to regulate at every code (design notes, Loop out of regulation at code 31), with 24.3 mV at ss_wcs_hot_low and 22.5 mV at worst (ff_bcs_cold_high) in the last run.
+     - margins bench, stack_saturation at 0 and 110 C, at every corner and in make crossings.

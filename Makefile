@@ -1,5 +1,5 @@
 # the kit and the tools, checked before anything starts so that a missing one is named
-KIT_GOALS := $(filter-out clean test plots datasheet-table,$(or $(MAKECMDGOALS),all))
+KIT_GOALS := $(filter-out clean test python-packages plots datasheet-table,$(or $(MAKECMDGOALS),all))
 ifneq ($(KIT_GOALS),)
 ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT is not set: point it at the folder that holds the kit ihp-sg13g2, for example make PDK_ROOT=/opt/pdk)
@@ -20,7 +20,7 @@ CELLS := ztc_opamp ztc_loop ztc_mirror startup trim_ladder powerdown
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists model test signoff clean
+.PHONY: all netlists model python-packages test signoff clean
 
 all: netlists gds model
 
@@ -39,10 +39,17 @@ build/model/cobble_bias.osdi: model/cobble_bias.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-test:
+# pinned python packages, into the python3 on PATH that the benches and tests call
+python-packages:
+	@python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt \
+	  || { echo "pip could not install requirements.txt into $$(python3 -c 'import sys; print(sys.prefix)')"; exit 1; }
+
+layout-rules plots datasheet-table ztc crossings trim-range: python-packages
+
+test: python-packages
 	python3 -m pytest -q tests
 
-signoff: netlists gds model
+signoff: python-packages netlists gds model
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do signoff run $$config || exit 1; done
 
 clean:

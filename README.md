@@ -97,7 +97,9 @@ This table is written by `make ztc` from the schematic-level device sweep of one
 
 ## Setup
 
-The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice, xschem, Magic, OpenVAF, Python 3 with numpy, scipy, matplotlib, pillow, pytest and klayout, and the sign-off tool `signoff`. The Makefile names a missing kit or tool before it starts. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on signoff/pending.
+The project needs the IHP SG13G2 kit under PDK_ROOT, ngspice, xschem, Magic, OpenVAF, Python 3.11 or later with pip, and the sign-off tool `signoff`. The Makefile names a missing kit or tool before it starts. The last line that `signoff run` prints decides: only SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is on signoff/pending.
+
+The Python packages that the benches and tests import are pinned in requirements.txt. `make signoff`, `make test` and the other goals that run Python scripts first install them into the python3 on PATH (`make python-packages`) and stop if pip fails. The GDS step and `make layout-png` run layout/core_gds.py with PYTHON_EXE instead, which defaults to python3 and must have the klayout module.
 
 Build the netlists, the core's layout and the compiled model, and run the sign-off on every configuration:
 

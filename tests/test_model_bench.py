@@ -11,6 +11,9 @@ spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / 
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 
+POINT_HEADER = "v-sweep v(code) i(v.xdut.vloop) v(xdut.vr) v(xdut.vg) i(vam0) i(vam1) i(vam2) i(vam3) i(vsup)"
+SWEEP_HEADER = "v-sweep v(tsense) " + POINT_HEADER.split(maxsplit=1)[1].replace("v(code)", "v(code) v(vdd)")
+
 
 def test_meter_sits_between_core_and_ladder():
     text = bench.top_subcircuit(meter=True)
@@ -20,33 +23,78 @@ def test_meter_sits_between_core_and_ladder():
     assert "vloop" not in bench.top_subcircuit(meter=False)
 
 
-def write_points(folder, apart=0.0, drop=None):
-    lines = [f"point 27.0 1.2 {code} 1e-05 0.45 0.45 2e-05 2e-05 2e-05 2e-05 3.5e-05" for code in range(32)]
-    for code, vdd in bench.SWEEPS:
-        if (code, vdd) == drop:
-            continue
-        rows = ["temp-sweep il vrr vgg i(vam0) i(vam1) i(vam2) i(vam3) isup"]
-        for temp in sorted(bench.TEMPS_FIT, reverse=True):
+def test_walk_changes_the_code_only_at_the_trim_supply_and_returns():
+    path = bench.walk(bench.SWEEPS)
+    assert path[0] == path[-1] == (0, 1.2)
+    assert set(bench.SWEEPS) <= set(path)
+    for (code, vdd), (following, next_vdd) in zip(path, path[1:]):
+        assert code == following or vdd == next_vdd == 1.2
+
+
+def test_trim_code_follows_the_search_of_the_other_benches():
+    # a ladder that counts in binary: the code nearest to 20 uA
+    means = 14e-6 + 0.2e-6 * np.arange(32)
+    assert bench.trim_code(means) == 30
+    # bits 3 and 4 exchanged: the search visits 16, 24, 20, 22 and 23 and keeps 23 (19.0 uA),
+    # where code 10 (20.2 uA) would be the nearest of all 32
+    codes = np.arange(32)
+    swapped = (codes & 7) | ((codes >> 3) & 1) << 4 | ((codes >> 4) & 1) << 3
+    means = 13e-6 + 0.4e-6 * swapped
+    assert bench.trim_code(means) == 23
+    with pytest.raises(MeasureError, match="32 finite"):
+        bench.trim_code(means[:31])
+
+
+def write_runs(folder, apart=0.0, drop=None):
+    rows = [POINT_HEADER]
+    for code in range(32):
+        rows.append(f"{code} {code} 1e-05 0.45 0.45 2e-05 2e-05 2e-05 2e-05 -3.5e-05")
+    (folder / "codes.txt").write_text("\n".join(rows) + "\n")
+
+    points = bench.blocks_points()
+    rows = [SWEEP_HEADER]
+    for temp in sorted(bench.TEMPS_FIT, reverse=True):
+        for index in np.arange(32, len(points) - 1 + 1e-9, 0.5):
+            code, vdd = points[int(index)]
+            if (code, vdd, temp) == drop:
+                continue
             vg = 0.45 + (apart if (temp, code, vdd) == (55.0, 31, 1.32) else 0.0)
-            rows.append(f"{temp} 1e-05 0.45 {vg} 2e-05 2e-05 2e-05 2e-05 3.5e-05")
-        (folder / f"sweep_{code}_{vdd}.txt").write_text("\n".join(rows) + "\n")
-    return "\n".join(lines)
+            rows.append(f"{index} {temp} {code} {vdd} 1e-05 0.45 {vg} 2e-05 2e-05 2e-05 2e-05 -3.5e-05")
+    (folder / "sweeps.txt").write_text("\n".join(rows) + "\n")
 
 
 def test_block_points_read_every_run(tmp_path):
-    points = bench.block_points(tmp_path, write_points(tmp_path))
+    write_runs(tmp_path)
+    points = bench.block_points(tmp_path)
     assert points.shape == (32 + 3 * len(bench.SWEEPS), 11)
     assert set(points[32:, 0]) == set(bench.TEMPS_FIT)
+    assert [tuple(row) for row in points[32::3, 1:3][:, ::-1]] == [(code, vdd) for code, vdd in bench.SWEEPS]
+    assert np.all(points[:, -1] > 0)
 
 
 def test_a_point_out_of_regulation_stops_the_bench(tmp_path):
+    write_runs(tmp_path, apart=0.05)
     with pytest.raises(MeasureError, match="apart at 55 C, 1.32 V, code 31"):
-        bench.block_points(tmp_path, write_points(tmp_path, apart=0.05))
+        bench.block_points(tmp_path)
 
 
-def test_missing_sweep_or_point_stops_the_bench(tmp_path):
-    log = write_points(tmp_path, drop=(16, 1.08))
-    with pytest.raises(MeasureError, match="sweep_16_1.08.txt: missing"):
-        bench.block_points(tmp_path, log)
-    with pytest.raises(MeasureError, match="31 operating points"):
-        bench.block_points(tmp_path, "\n".join(log.splitlines()[:31]))
+def test_missing_or_garbled_runs_stop_the_bench(tmp_path):
+    write_runs(tmp_path, drop=(16, 1.08, 0.0))
+    with pytest.raises(MeasureError, match="0 rows at 0 C, code 16, 1.08 V"):
+        bench.block_points(tmp_path)
+
+    write_runs(tmp_path)
+    lines = (tmp_path / "codes.txt").read_text().splitlines()
+    (tmp_path / "codes.txt").write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(MeasureError, match="codes 0 to 31"):
+        bench.block_points(tmp_path)
+
+    write_runs(tmp_path)
+    text = (tmp_path / "sweeps.txt").read_text().replace(" 1.08 1e-05", " 1.2 1e-05", 1)
+    (tmp_path / "sweeps.txt").write_text(text)
+    with pytest.raises(MeasureError, match="code or supply is not the point's"):
+        bench.block_points(tmp_path)
+
+    (tmp_path / "sweeps.txt").unlink()
+    with pytest.raises(MeasureError, match="sweeps.txt: missing"):
+        bench.block_points(tmp_path)

@@ -32,7 +32,14 @@ SWEEPS = [(code, 1.2) for code in sorted(set(CODES_FIT) | {CODE_SUPPLY})]
 SWEEPS += [(code, vdd) for code in (0, CODE_SUPPLY, 31) for vdd in SUPPLIES]
 REGULATION = 0.02
 IREF = 20e-6
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.2
+CIRCUIT_TEMPS = tuple(float(temp) for temp in range(0, 111, 10))
+# a fifth of a point a step: at half steps the trim bits sit on the gates' threshold and fail at tt
+STEP = 0.2
 SIM_MINUTES = 20
+POINT_VECTORS = "i(v.xdut.vloop) v(xdut.vr) v(xdut.vg) i(vam0) i(vam1) i(vam2) i(vam3) i(vsup)"
+OUTPUT_VECTORS = "i(vam0) i(vam1) i(vam2) i(vam3)"
 
 
 def inline(path, seen=()):
@@ -61,98 +68,161 @@ def top_subcircuit(meter):
     return text
 
 
-def frame(title, meter):
+def replace_source(text, pattern, replacement):
+    """text with the one source line that matches pattern replaced."""
+    text, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
+    if count != 1:
+        raise MeasureError(f"benches/common/dut.inc: {count} lines match {pattern!r}, expected 1")
+    return text
+
+
+def pwl(values):
+    pairs = ", ".join(f"{index}, {value:g}" for index, value in enumerate(values))
+    return f"pwl(v(index), {pairs})"
+
+
+def frame(title, meter, points):
+    """The circuit with its trim bits and supply set by the voltage of node index, a point a volt.
+
+    Between two points the bits and the supply move linearly, so one dc sweep of vindex walks
+    from point to point, each solution starting from the last. A separate op for each point
+    needs ngspice's transient fallback, which takes seconds and leaves the 110 C points unsettled.
+    """
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
+    fixture = inline(COMMON / "dut.inc")
+    for bit in range(5):
+        level = pwl([(code >> bit) & 1 for code, _ in points])
+        fixture = replace_source(fixture, rf"^vt{bit} tdrv{bit} 0 .*$", f"bt{bit} tdrv{bit} 0 v = v(vdd)*{level}")
+    fixture = replace_source(fixture, r"^vld vddload 0 .*$", "eld vddload 0 vdd 0 1")
     return "\n".join([
         title,
         f".include {header}",
         f".include {netlist}",
         top_subcircuit(meter),
-        inline(COMMON / "dut.inc"),
+        fixture,
         "xdut vdd 0 en trim0 trim1 trim2 trim3 trim4 pin0 pin1 pin2 pin3 cobble_bias",
         inline(COMMON / "nodeset.inc"),
-        "vsup vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})",
-        "ven endrv 0 dc {vdd} pwl(0 {vdd} 1 {vdd})",
+        "vindex index 0 dc 0",
+        f"bcode code 0 v = {pwl([code for code, _ in points])}",
+        # the supply scales with vunit, so the transient fallback still ramps it up from zero
+        "vunit unit 0 dc 1",
+        f"bsupply supply 0 v = v(unit)*{pwl([vdd for _, vdd in points])}",
+        "vsup vdd supply 0",
+        "venable enable 0 dc 1 pwl(0 1 1 1)",
+        "ben endrv 0 v = v(vdd)*v(enable)",
+        "btemp tsense 0 v = temper",
     ])
 
 
+# dc steps that flip the ladder's gate logic need more than the default 50 iterations at ss_bcs_cold
 CONTROL_HEAD = """.control
 set num_threads=1
-option method=gear reltol=1e-4 chgtol=1e-16 trtol=1
+option method=gear reltol=1e-4 chgtol=1e-16 trtol=1 itl2=200
+set wr_singlescale
+set wr_vecnames
 """
 
 
-def set_point(temp, vdd, code):
-    return f"""option temp={temp}
-alter vsup dc={vdd}
-alter @vsup[pwl] = [ 0 {vdd} 1 {vdd} ]
-alter ven dc={vdd}
-alter @ven[pwl] = [ 0 {vdd} 1 {vdd} ]
-alter vld dc={vdd}
-set trim_level = {vdd}
-let code = {code}
-{inline(COMMON / "code_levels.inc")}
-"""
+def walk(points):
+    """A path through the points that changes the code only at 1.2 V, and back to its start.
+
+    Steps that move code and supply at once fail to converge at ss_bcs_cold, and the way back
+    keeps the outer temperature sweep from jumping in code.
+    """
+    path = []
+    for code in sorted({code for code, _ in points}):
+        path.append((code, TRIM_VDD))
+        others = sorted({vdd for other, vdd in points if other == code and vdd != TRIM_VDD})
+        if others:
+            path += [(code, vdd) for vdd in others] + [(code, TRIM_VDD)]
+    return path + path[:1]
+
+
+def blocks_points():
+    """Index points of the blocks deck: every code at the trim point, then the temperature sweeps' walk."""
+    return [(code, TRIM_VDD) for code in range(32)] + walk(SWEEPS)
 
 
 def blocks_deck():
-    body = [CONTROL_HEAD]
-    for code in range(32):
-        body.append(set_point(27.0, 1.2, code))
-        body.append("op")
-        if code == 0:
-            # the ladder's gate logic starts far from its state: later points skip gmin stepping
-            body.append("option gminsteps=0")
-        body.append("let il = i(v.xdut.vloop)\nlet vrr = v(xdut.vr)\nlet vgg = v(xdut.vg)\n"
-                    "let o0 = i(vam0)\nlet o1 = i(vam1)\nlet o2 = i(vam2)\nlet o3 = i(vam3)\nlet isup = -i(vsup)")
-        body.append(f'echo "point 27.0 1.2 {code} $&il $&vrr $&vgg $&o0 $&o1 $&o2 $&o3 $&isup"')
+    points = blocks_points()
+    middle = points.index((CODE_SUPPLY, TRIM_VDD))
+    body = [CONTROL_HEAD, f"option temp={TRIM_TEMP:g}"]
 
-    # temperature sweeps from the hot end, where the operating point converges best, each
-    # point starting from the last
-    body.append("set wr_singlescale\nset wr_vecnames")
-    for code, vdd in SWEEPS:
-        body.append(set_point(27.0, vdd, code))
-        body.append(f"dc temp {TEMPS_FIT[-1]} {TEMPS_FIT[0]} {TEMPS_FIT[0] - TEMPS_FIT[1]}")
-        body.append("let il = i(v.xdut.vloop)\nlet vrr = v(xdut.vr)\nlet vgg = v(xdut.vg)\nlet isup = -i(vsup)")
-        body.append(f"wrdata sweep_{code}_{vdd}.txt il vrr vgg i(vam0) i(vam1) i(vam2) i(vam3) isup")
+    # every code at 27 C and 1.2 V
+    body.append(f"""save v(code) {POINT_VECTORS}
+dc vindex 0 31 1
+wrdata codes.txt v(code) {POINT_VECTORS}""")
+
+    # temperature sweeps from the hot end, where the operating point converges best
+    temps = f"{TEMPS_FIT[-1]:g} {TEMPS_FIT[0]:g} {TEMPS_FIT[0] - TEMPS_FIT[1]:g}"
+    body.append(f"""save v(tsense) v(code) v(vdd) {POINT_VECTORS}
+dc vindex 32 {len(points) - 1} {STEP:g} temp {temps}
+wrdata sweeps.txt v(tsense) v(code) v(vdd) {POINT_VECTORS}""")
 
     # one output swept below and across the output range, the others held at vref
-    body.append(set_point(27.0, 1.2, CODE_SUPPLY))
-    body.append("""dc vsweep 0 0.8 0.02
-set wr_singlescale
-set wr_vecnames
-wrdata compliance.txt i(vam0) i(vam1)
-""")
+    body.append(f"""alter vindex dc={middle}
+save i(vam0) i(vam1)
+dc vsweep 0 0.8 0.02
+wrdata compliance.txt i(vam0) i(vam1)""")
+
     # enable low for 2 us and high again, outputs into their next stage as in the wake bench
     body.append(f"""alter vsweep dc={VREF}
 alter rfx0=1e12
 alter rfx1=1e12
 alter rfx2=1e12
 alter rfx3=1e12
-alter @ven[pwl] = [ 0 1.2 1u 1.2 1.01u 0 3u 0 3.01u 1.2 ]
+alter @venable[pwl] = [ 0 1 1u 1 1.01u 0 3u 0 3.01u 1 ]
+save v(en) {OUTPUT_VECTORS} i(vsup)
 tran 5n 8u
-wrdata wake.txt v(en) i(vam0) i(vam1) i(vam2) i(vam3) i(vsup)
+wrdata wake.txt v(en) {OUTPUT_VECTORS} i(vsup)
 .endc
 .end
 """)
-    deck = frame("cobble-bias model blocks: loop current, ladder, supply, output and enable runs", meter=True)
+    deck = frame("cobble-bias model blocks: loop current, ladder, supply, output and enable runs",
+                 meter=True, points=points)
     # output 0 alone on a source of its own for the compliance sweep
     deck = deck.replace("rfx0 out0 fix 1", "rfx0 out0 fixo 1\nvsweep fixo 0 dc 0.675")
     return deck + "\n" + "\n".join(body)
 
 
-def circuit_deck():
-    body = [CONTROL_HEAD, inline(COMMON / "trim.inc"),
-            "alter rfx0=1\nalter rfx1=1\nalter rfx2=1\nalter rfx3=1\nset wr_singlescale\nset wr_vecnames"]
-    for label, code in (("chosen", "$best"), ("low", 0), ("high", 31)):
-        for vdd in SUPPLIES:
-            body.append(set_point("$tcorner", vdd, code))
-            body.append("dc temp 110 0 -10")
-            body.append(f"wrdata circuit_{label}_{vdd}.txt i(vam0) i(vam1) i(vam2) i(vam3)")
-    body.append("option temp=$tcorner\n.endc\n.end\n")
-    deck = frame("cobble-bias model check: the whole circuit at the chosen code and codes 0 and 31", meter=False)
+def circuit_points(codes):
+    return walk([(code, vdd) for code in codes.values() for vdd in SUPPLIES])
+
+
+def circuit_deck(codes):
+    points = circuit_points(codes)
+    temps = f"{CIRCUIT_TEMPS[-1]:g} {CIRCUIT_TEMPS[0]:g} {CIRCUIT_TEMPS[0] - CIRCUIT_TEMPS[1]:g}"
+    body = [CONTROL_HEAD, f"""save v(tsense) v(code) v(vdd) {OUTPUT_VECTORS}
+dc vindex 0 {len(points) - 1} {STEP:g} temp {temps}
+wrdata circuit.txt v(tsense) v(code) v(vdd) {OUTPUT_VECTORS}
+.endc
+.end
+"""]
+    deck = frame("cobble-bias model check: the whole circuit at the chosen code and codes 0 and 31",
+                 meter=False, points=points)
     return deck + "\n" + "\n".join(body)
+
+
+def trim_code(means, target=IREF):
+    """The code that benches/common/trim.inc picks from these mean output currents at 27 C and 1.2 V.
+
+    Its successive approximation takes the largest code at or below the target, then the
+    nearest of the codes it simulated, so a code that does not count in binary gives the
+    search's answer rather than the nearest of all 32.
+    """
+    means = np.asarray(means, dtype=float)
+    if means.shape != (32,) or not np.all(np.isfinite(means)):
+        raise MeasureError("trim search: expected 32 finite currents")
+    found, weight, simulated = 0, 16, set()
+    while weight >= 1:
+        code = found + weight
+        simulated.add(code)
+        if means[code] <= target:
+            found = code
+        weight //= 2
+    simulated |= {found, min(found + 1, 31)}
+    return min(sorted(simulated), key=lambda code: abs(means[code] - target))
 
 
 def model_deck(params, codes):
@@ -211,20 +281,41 @@ def read_wrdata(path, columns):
     return data
 
 
-def block_points(folder, log):
-    rows = [line.split()[1:] for line in log.splitlines() if line.startswith("point ")]
-    if len(rows) != 32:
-        raise MeasureError(f"blocks.sp: {len(rows)} operating points printed, expected 32")
-    try:
-        points = [np.array(rows, dtype=float)]
-    except ValueError as error:
-        raise MeasureError(f"blocks.sp: unparsed point line: {error}") from error
-    for code, vdd in SWEEPS:
-        data = read_wrdata(folder / f"sweep_{code}_{vdd}.txt", 8)
-        if data.shape[0] != len(TEMPS_FIT):
-            raise MeasureError(f"sweep_{code}_{vdd}.txt: {data.shape[0]} temperatures, expected {len(TEMPS_FIT)}")
-        points.append(np.column_stack([data[:, 0], np.full(len(data), vdd), np.full(len(data), code), data[:, 1:]]))
-    points = np.vstack(points)
+def sweep_points(path, points, wanted, temps, columns):
+    """Rows of a dc sweep of vindex nested in a temperature sweep, as temp, vdd, code and the columns.
+
+    Only the rows at the indices in wanted are kept, in that order, each from the hottest
+    temperature down, and their code and supply are checked against the circuit's own nodes.
+    """
+    data = read_wrdata(path, 3 + columns)
+    index = np.round(data[:, 0]).astype(int)
+    temp = np.round(data[:, 1], 6)
+    kept = (np.abs(data[:, 0] - index) < 1e-6) & np.isin(index, wanted)
+    table = np.array([points[k] if 0 <= k < len(points) else (np.nan, np.nan) for k in index[kept]], dtype=float)
+    if np.any(~(np.abs(data[kept, 2] - table[:, 0]) < 1e-3)) or np.any(~(np.abs(data[kept, 3] - table[:, 1]) < 1e-6)):
+        raise MeasureError(f"{path.name}: the circuit's code or supply is not the point's")
+    rows = []
+    for position in wanted:
+        code, vdd = points[position]
+        for value in sorted(temps, reverse=True):
+            found = np.flatnonzero(kept & (index == position) & (temp == value))
+            if len(found) != 1:
+                raise MeasureError(f"{path.name}: {len(found)} rows at {value:g} C, code {code}, {vdd:g} V, expected 1")
+            rows.append([value, vdd, code, *data[found[0], 4:]])
+    return np.array(rows)
+
+
+def block_points(folder):
+    points = blocks_points()
+    codes = read_wrdata(folder / "codes.txt", 9)
+    if codes.shape[0] != 32 or np.any(np.abs(codes[:, 0] - np.arange(32)) > 1e-6) \
+            or np.any(np.abs(codes[:, 1] - np.arange(32)) > 1e-3):
+        raise MeasureError(f"codes.txt: {codes.shape[0]} rows, expected codes 0 to 31 in order")
+    at_trim = np.column_stack([np.full(32, TRIM_TEMP), np.full(32, TRIM_VDD), np.arange(32), codes[:, 2:]])
+    wanted = [points.index(point, 32) for point in SWEEPS]
+    sweeps = sweep_points(folder / "sweeps.txt", points, wanted, TEMPS_FIT, 8)
+    points = np.vstack([at_trim, sweeps])
+    points[:, -1] *= -1
 
     # a point where vr and vg part is not a regulated loop (a wrong operating point)
     apart = np.abs(points[:, 4] - points[:, 5])
@@ -305,16 +396,17 @@ def main():
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     shutil.copy(kit, folder / ".spiceinit")
 
-    points = block_points(folder, run(folder, "blocks", blocks_deck()))
+    run(folder, "blocks", blocks_deck())
+    points = block_points(folder)
     params, quality = fit(folder, points)
 
-    log = run(folder, "circuit", circuit_deck())
-    match = re.search(r"^trim_code = (\d+)$", log, flags=re.MULTILINE)
-    if not match:
-        raise MeasureError("circuit.sp: no trim_code printed")
-    chosen = int(match[1])
+    # the code that the trim search of the other benches would pick, from the same points
+    chosen = trim_code(points[:32, 6:10].mean(axis=1))
     codes = {"chosen": chosen, "low": 0, "high": 31}
-    circuit = read_set(folder, "circuit", codes)
+    run(folder, "circuit", circuit_deck(codes))
+    walked = circuit_points(codes)
+    wanted = [walked.index((code, vdd)) for code in codes.values() for vdd in SUPPLIES]
+    circuit = sweep_points(folder / "circuit.txt", walked, wanted, CIRCUIT_TEMPS, 4)
 
     run(folder, "model", model_deck(params, codes))
     model = read_set(folder, "model", codes)

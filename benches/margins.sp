@@ -10,9 +10,11 @@ xmirror 0 vg vrep vcas ena pin0 pin1 pin2 pin3 ztc_mirror
 xtrim vrb 0 trim0 trim1 trim2 trim3 trim4 vdd ena trim_ladder
 xstart vdd 0 pg vr nbias ena startup
 xpd vdd 0 en pg vg vcas nbias o1 ena powerdown
-.nodeset v(vg)=0.45 v(vr)=0.45 v(pg)=0.55 v(vcas)=0.6 v(nbias)=0.38 v(o1)=0.77 v(xstart.su)=0 v(xstart.sub)=1.2
-.nodeset v(xpd.ramp_pulse)=1.2 v(xpd.pulse_armed)=0 v(xpd.pulse_n)=1.2 v(xpd.pulse)=0
-.nodeset v(xpd.headroom)=1.2 v(xpd.brownout)=0 v(xpd.hold_n)=1.2
+* nodesets as in common/nodeset.inc: logic at the run's vdd, the enable buffer enabled, none on o1
+.nodeset v(vg)=0.45 v(vr)=0.45 v(pg)=0.55 v(vcas)=0.6 v(nbias)=0.38 v(xstart.su)=0 v(xstart.sub)={vdd}
+.nodeset v(xpd.en_n)=0 v(ena)={vdd}
+.nodeset v(xpd.ramp_pulse)={vdd} v(xpd.pulse_armed)=0 v(xpd.pulse_n)={vdd} v(xpd.pulse)=0
+.nodeset v(xpd.headroom)={vdd} v(xpd.brownout)=0 v(xpd.hold_n)={vdd}
 
 .param vdd=1.2 vout=0.8
 vsup vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})

@@ -1,8 +1,12 @@
 * starting point near the working state, so the operating points converge by Newton
+* the logic nodes follow the run's supply parameter vdd, which signoff sets last in the deck
+* o1 has none: held there during the first iterations it sets the loop's current, and from a wrong value Newton fails
 .nodeset v(xdut.vg)=0.45 v(xdut.vr)=0.45 v(xdut.pg)=0.55 v(xdut.vcas)=0.6 v(xdut.nbias)=0.38
-.nodeset v(xdut.o1)=0.77 v(xdut.xstart.su)=0 v(xdut.xstart.sub)=1.2
+.nodeset v(xdut.xstart.su)=0 v(xdut.xstart.sub)={vdd}
+* the enable buffer at its enabled state: with ena left at 0 Newton fails from here, and so does source stepping
+.nodeset v(xdut.xpd.en_n)=0 v(xdut.ena)={vdd}
 * timer latches and the headroom detector at their enabled state, since a ramp with a keeper defeats gmin and source stepping
-.nodeset v(xdut.xpd.ramp_pulse)=1.2 v(xdut.xpd.pulse_armed)=0 v(xdut.xpd.pulse_n)=1.2 v(xdut.xpd.pulse)=0
-.nodeset v(xdut.xpd.headroom)=1.2 v(xdut.xpd.brownout)=0 v(xdut.xpd.hold_n)=1.2
+.nodeset v(xdut.xpd.ramp_pulse)={vdd} v(xdut.xpd.pulse_armed)=0 v(xdut.xpd.pulse_n)={vdd} v(xdut.xpd.pulse)=0
+.nodeset v(xdut.xpd.headroom)={vdd} v(xdut.xpd.brownout)=0 v(xdut.xpd.hold_n)={vdd}
 * outputs on the next-stage mirrors
 .nodeset v(out0)=0.78 v(out1)=0.78 v(out2)=0.78 v(out3)=0.78

@@ -15,8 +15,11 @@ set trim_level = 1.2
 
 * the gate logic of the ladder starts far from its state, so every later operating point skips gmin stepping
 * and goes to source stepping, which fails less often here after a failed gmin stepping
+* from the nodesets plain Newton reaches each operating point, but an operating point that starts from the one
+* before (the search's last code, at 27 C, to the corner's own temperature and supply) takes up to about 160
+* iterations, more than the 100 of itl1, and would fall back to source stepping and then to a transient op
 * every operating point opens a new plot, so the search keeps its state in vectors of the const plot
-option gminsteps=0
+option gminsteps=0 itl1=400
 setplot const
 let sweep_mean = 0*vector(32) - 1
 let search = 0*vector(4)

@@ -9,7 +9,7 @@ xstart vdd 0 li vr nbias ena startup
 xpd vdd 0 en li vg vcas nbias o1 ena powerdown
 vinj lo li dc 0 ac 0
 * nodesets as in common/nodeset.inc: logic at the run's vdd, the enable buffer enabled, none on o1
-.nodeset v(xpd.en_n)=0 v(ena)={vdd}
+.nodeset v(xpd.en_n)=0 v(ena)={vdd} v(xpd.ena_n)=0
 .nodeset v(xpd.ramp_pulse)={vdd} v(xpd.pulse_armed)=0 v(xpd.pulse_n)={vdd} v(xpd.pulse)=0
 .nodeset v(xpd.headroom)={vdd} v(xpd.brownout)=0 v(xpd.hold_n)={vdd}
 .nodeset v(vg)=0.45 v(vr)=0.45 v(li)=0.55 v(vcas)=0.65 v(nbias)=0.38 v(xstart.su)=0 v(xstart.sub)={vdd}

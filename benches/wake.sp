@@ -1,4 +1,4 @@
-cobble-bias wake-up: 10 ns enable edges after 1 us, 20 ns, 100 ns, 300 ns and 1 ms of power-down, after a settled power-down and first after power-on
+cobble-bias wake-up: 10 ns enable edges after 1 us, 20 ns, 50 ns, 100 ns, 300 ns and 1 ms of power-down, after a 150 ns enable pulse, after a settled power-down and first after power-on
 
 .include ../spice/cobble_bias.spice
 .include common/dut.inc
@@ -23,13 +23,23 @@ let i3 = i(vam3)
 echo "i(vam0) i(vam1) i(vam2) i(vam3)" > final.txt
 echo "$&i0 $&i1 $&i2 $&i3" >> final.txt
 
-* enable low for 1 us, 20 ns, 100 ns, 300 ns and 1 ms, with 10 ns edges
-alter @ven[pwl] = [ 0 $vcorner 5u $vcorner 5.01u 0 6.01u 0 6.02u $vcorner 11u $vcorner 11.01u 0 11.03u 0 11.04u $vcorner 16u $vcorner 16.01u 0 16.11u 0 16.12u $vcorner 21u $vcorner 21.01u 0 21.31u 0 21.32u $vcorner 26u $vcorner 26.01u 0 1026.01u 0 1026.02u $vcorner ]
-save v(en) i(vam0) i(vam1) i(vam2) i(vam3) v(xdut.o1) v(xdut.pg) v(xdut.vg) v(xdut.vr) v(xdut.nbias) v(xdut.xpd.pulse_n) @n.xdut.xstart.xminj.nsg13_lv_nmos[ids]
-tran 5n 1031u 0 0.5u
+* enable low for 1 us, 20 ns, 100 ns, 300 ns, 1 ms and 50 ns, with 10 ns edges
+* then 1 us low, a 150 ns enable pulse, 200 ns low and the enable edge that is measured
+alter @ven[pwl] = [ 0 $vcorner 5u $vcorner 5.01u 0 6.01u 0 6.02u $vcorner 11u $vcorner 11.01u 0 11.03u 0 11.04u $vcorner 16u $vcorner 16.01u 0 16.11u 0 16.12u $vcorner 21u $vcorner 21.01u 0 21.31u 0 21.32u $vcorner 26u $vcorner 26.01u 0 1026.01u 0 1026.02u $vcorner 1031u $vcorner 1031.01u 0 1031.06u 0 1031.07u $vcorner 1036u $vcorner 1036.01u 0 1037.01u 0 1037.02u $vcorner 1037.16u $vcorner 1037.17u 0 1037.36u 0 1037.37u $vcorner ]
+save v(en) i(vam0) i(vam1) i(vam2) i(vam3) i(vsup) v(xdut.o1) v(xdut.pg) v(xdut.vg) v(xdut.vr) v(xdut.nbias) v(xdut.xpd.pulse_n) @n.xdut.xstart.xminj.nsg13_lv_nmos[ids]
+tran 5n 1042u 0 0.5u
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(en) i(vam0) i(vam1) i(vam2) i(vam3)
+wrdata wake.txt v(en) i(vam0) i(vam1) i(vam2) i(vam3) v(xdut.vg) v(xdut.o1)
+
+* supply current drawn at the power-down edge from the operating state, peak and charge in the next 100 ns
+let supply_in = -i(vsup)
+meas tran pd_edge_peak max supply_in from=5.005u to=5.105u
+meas tran pd_edge_charge integ supply_in from=5.005u to=5.105u
+let pd_edge_peak_ua = pd_edge_peak*1e6
+let pd_edge_charge_pc = pd_edge_charge*1e12
+echo "pd_edge_peak_ua = $&pd_edge_peak_ua"
+echo "pd_edge_charge_pc = $&pd_edge_charge_pc"
 
 * loop nodes and injector current where the pre-charge pulse ends, after 1 us and 1 ms of power-down
 let half = $vcorner/2
@@ -58,6 +68,14 @@ alter @vsup[pwl] = [ 0 0 10u $vcorner ]
 alter @ven[pwl] = [ 0 0 12u 0 12.01u $vcorner ]
 tran 5n 17u 0 0.5u
 wrdata wake_first.txt v(en) i(vam0) i(vam1) i(vam2) i(vam3)
+
+* enable while the supply still ramps: 2 us ramp, enable edge halfway up
+let half_supply = $vcorner/2
+alter @vsup[pwl] = [ 0 0 2u $vcorner ]
+alter @ven[pwl] = [ 0 0 1u 0 1.01u $&half_supply 2u $vcorner ]
+save v(vdd) i(vam0) i(vam1) i(vam2) i(vam3)
+tran 5n 7u 0 0.5u
+wrdata wake_midramp.txt v(vdd) i(vam0) i(vam1) i(vam2) i(vam3)
 
 .endc
 

@@ -48,6 +48,17 @@ C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=C1 model=cparasitic C=20f spicepref
 C {lab_pin.sym} 1600 -30 0 1 {name=l17 lab=en_n}
 C {lab_pin.sym} 1600 30 0 1 {name=l18 lab=vss}
 T {wire load} 1560 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MRP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 30 0 1 {name=l1001 lab=ena_n}
+C {lab_pin.sym} 2380 0 0 0 {name=l1002 lab=ena}
+C {lab_pin.sym} 2420 -30 0 1 {name=l1003 lab=vdd}
+C {lab_pin.sym} 2420 0 0 1 {name=l1004 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MRN l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -30 0 1 {name=l1005 lab=ena_n}
+C {lab_pin.sym} 2780 0 0 0 {name=l1006 lab=ena}
+C {lab_pin.sym} 2820 30 0 1 {name=l1007 lab=vss}
+C {lab_pin.sym} 2820 0 0 1 {name=l1008 lab=vss}
+T {ena turned back for the ramp reset M10: with en_n there, the ramp emptied while ena was still high, and the pulse gate fired for 7 ns on a falling edge, drawing up to 160 uA and lifting the outputs to 29 uA} 2340 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=C2 model=cparasitic C=60f spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 1 {name=l19 lab=ena}
 C {lab_pin.sym} 2000 30 0 1 {name=l20 lab=vss}
@@ -92,11 +103,13 @@ T {charger, about 0.5 uA at tt;
 its l sets the pulse with C3} -60 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 570 0 1 {name=l41 lab=ramp_pulse}
-C {lab_pin.sym} 380 600 0 0 {name=l42 lab=en_n}
+C {lab_pin.sym} 380 600 0 0 {name=l42 lab=ena_n}
 C {lab_pin.sym} 420 630 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 420 600 0 1 {name=l44 lab=vss}
 T {reset, empties the ramp in a few ns
-so a 20 ns power-down rearms the pulse} 340 650 0 0 0.2 0.2 {}
+so a 20 ns power-down rearms the pulse;
+on ena_n, so the ramp empties only once ena is low
+and the pulse gate cannot fire on a falling edge} 340 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=M11 l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 630 0 1 {name=l45 lab=ramp_pulse}
 C {lab_pin.sym} 780 600 0 0 {name=l46 lab=pulse_armed}
@@ -168,9 +181,6 @@ C {lab_pin.sym} 1600 930 0 1 {name=l82 lab=vss}
 T {wire load} 1560 950 0 0 0.2 0.2 {}
 
 T {pre-charge of vcas} -60 1080 0 0 0.4 0.4 {}
-T {vg has no injector: one of 1.35u/2u held the replica at 40 to 76 uA for the whole pulse,
-and the outputs peaked 1.6 to 2.8 times above final; the loop's own source
-charges vg at its final current instead} -60 1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1200 0 0 {name=M20 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1230 0 1 {name=l87 lab=vcas}
 C {lab_pin.sym} 380 1200 0 0 {name=l88 lab=pulse_n}
@@ -286,3 +296,36 @@ C {lab_pin.sym} 2780 2150 0 0 {name=l970 lab=hold_n}
 C {lab_pin.sym} 2820 2120 0 1 {name=l971 lab=vdd}
 C {lab_pin.sym} 2820 2150 0 1 {name=l972 lab=vdd}
 T {turns M6 off while tripped; thin oxide, since a thick-oxide pull-up does not conduct at 0.5 V, and 0.5 um long so it leaks under 1 nA into o1 at ff, 110 C} 2740 2200 0 0 0.2 0.2 {}
+
+T {pre-charge of vg} -60 2480 0 0 0.4 0.4 {}
+T {during the pulse a diode at the unit's density, two units wide, sits beside the replica on vg and draws its current from RVP, so vg starts from the replica's own V_GS at about the working density instead of from vss; an injector of a fixed current held the replica at 40 to 76 uA and the outputs peaked 1.6 to 2.8 times above final} -60 2530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2650 0 0 {name=MSP l=0.4u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2680 0 1 {name=l980 lab=sp}
+C {lab_pin.sym} -20 2650 0 0 {name=l981 lab=pulse_n}
+C {lab_pin.sym} 20 2620 0 1 {name=l982 lab=vdd}
+C {lab_pin.sym} 20 2650 0 1 {name=l983 lab=vdd}
+T {thick oxide, idle from vdd into vg} -60 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 2650 0 0 {name=RVP w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 2620 0 1 {name=l984 lab=sp}
+C {lab_pin.sym} 400 2680 0 1 {name=l985 lab=vg}
+T {52 kOhm: about 6 to 9.6 uA a unit during the pulse, 0.6 to 0.96 of the working density from slow_cold to fast_hot; a shorter one lifted vg 30 mV at fast_hot and the outputs overshot by a third} 340 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2650 0 0 {name=MVR l=5u w=9.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2620 0 1 {name=l986 lab=vg}
+C {lab_pin.sym} 780 2650 0 0 {name=l987 lab=vg}
+C {lab_pin.sym} 820 2680 0 1 {name=l988 lab=sv}
+C {lab_pin.sym} 820 2650 0 1 {name=l989 lab=vss}
+T {two fingers of the unit, 4.7 by 5 um, so its V_GS follows the replica over process and temperature} 740 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2650 0 0 {name=MSV l=0.45u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2620 0 1 {name=l990 lab=sv}
+C {lab_pin.sym} 1180 2650 0 0 {name=l991 lab=pulse}
+C {lab_pin.sym} 1220 2680 0 1 {name=l992 lab=vss}
+C {lab_pin.sym} 1220 2650 0 1 {name=l993 lab=vss}
+T {in the source, so vg sees only a drain; thick oxide, since a thin one would draw nA from vg at ff, 110 C; at 20 um it drops 3 to 4 mV, and the enable overshoot at ff_bcs_cold_high was 17.5% against 19.3% at 10 um} 1140 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 2650 0 0 {name=C14 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1600 2620 0 1 {name=l994 lab=sp}
+C {lab_pin.sym} 1600 2680 0 1 {name=l995 lab=vss}
+T {wire load} 1560 2700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 2650 0 0 {name=C15 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2000 2620 0 1 {name=l996 lab=sv}
+C {lab_pin.sym} 2000 2680 0 1 {name=l997 lab=vss}
+T {wire load} 1960 2700 0 0 0.2 0.2 {}

@@ -267,6 +267,25 @@ A capacitor from vdd to nt works because its current enters nt on an edge, and M
 
 With MFEED drawn, the supply_step bench on the extracted core gives 2.22% at slow_cold, 2.49% at ss_bcs_cold, 2.07% at tt, 1.86% at fast_hot and 1.74% at ff_wcs_hot_low, and 1.81 to 2.32% at the six crossings (2.32% at sf_cold_high, signoff sim mk/crossings.toml supply_step). The full-range steps give 3.7 to 4.8%. The schematic core gives 1.84% at slow_cold and the new extraction without its coupling capacitors 1.90%, so the drawn core now adds 0.4 points. The outputs now take 0.25 to 0.44 us to come back within 1% after a step, against 0.17 to 0.32 us before, and no row bounds that time. The loop's phase margin is 66.1 deg at ss_bcs_cold (code 0) and 65.0 deg at ff_bcs_cold_high, the core alone keeps 74.4 deg (cobble_core sign-off, ss_bcs_cold), and the wake-up at ff_wcs_hot_low is 1.18 us. MFEED carries no current, so the new mismatch figures of the sign-off run (0.66% sigma against 0.56%) should come from a new draw of the samples with one more device in the netlist. o1's tracks were not moved. Taking o1's capacitance to tail, nd, vss, vg, enb and ena out of the new extraction gives 2.18% at ss_bcs_cold against 2.49%, and taking out every coupling capacitor 2.15%, so o1 still carries most of what the drawn core adds.
 
+Gate pre-charge and the 0.7 us wake-up
+--------------------------------------
+
+The specification's fifth block pre-charges the gate node on the enable edge, and the pre-charge of vg had gone with the overshoot mend (Wake-up overshoot from the vg pre-charge). The power-down cell now has MVR, a diode of two unit fingers (4.7 um by 5 um each) that joins vg through its source switch MSV during the pulse, fed from vdd through MSP and RVP (52 kOhm). At the working density its V_GS is the replica's own, so the target follows vg over process and temperature, and since MVR sits beside the replica the two share the source current and the pre-charge current. RVP gives about 6 to 9.6 uA a unit, 0.6 to 0.96 of the working density from slow_cold to fast_hot, because a resistor's current follows the supply. With RVP 67 um (about 1.4 times the working density at fast_hot) vg ran 36 mV high at the end of the pulse and the outputs overshot by a third.
+
+The project row wakeup_07 asks for 0.7 us after every enable edge of the wake bench. The wake-up of the circuit before this change was 0.57 to 1.19 us at the five corners (sign-off run, extracted core), and the waveforms at ff_wcs_hot_low and slow_cold showed where the time goes. At the end of the pulse o1 stands 16 to 30 mV above its working value, so M6, which runs in weak inversion at about 0.9 uA a finger, carries only 0.4 to 0.6 of its working current, pg stands 30 to 50 mV high, and the outputs are at 65 to 75%. After the pulse the loop closes the rest with its own time constant, about 0.18 us at ff_wcs_hot_low where the loop bench gives 0.86 MHz of unity-gain frequency at the chosen code, so 16% takes about 0.5 us. The pulse itself lasts 0.29 to 0.45 us at the five corners. A wake-up of 0.7 us therefore needs o1 within about 2 mV of its working value at the end of the pulse (about 5% of M6's current at 46 mV per e-fold at 110 C), or a loop near 2 MHz at every corner.
+
+Trials on the extracted core with the other cells on their schematics, each a short deck of the wake bench's settled power-down case at the five corners (the codes of the sign-off run), read on o1, pg, vg, vcas, nbias, the pulse and su:
+
+#. vg pre-charge alone, RVP 67 um: ff_wcs_hot_low 1.15 us and slow_cold 0.96 us against 1.14 and 1.08 us without it. vg follows the source current within tens of ns (the replica's 1/gm and the 2 pF of vg give about 25 ns by an estimate), so a pre-charge of vg alone cannot set the outputs while o1 is wrong.
+#. RPRE 110 um and 135 um instead of 180 um, so that the o1 replica carries 1.6 and 1.3 times more: o1 ends the pulse within 0 to 5 mV at ff_wcs_hot_low, slow_cold and ss_bcs_cold, and the wake-up there is 0.46 to 0.69 us, but at 1.32 V the replica's resistor carries 30% more and o1 lands 10 mV low, so fast_hot overshoots by 30 to 34% and tt by up to 25% (RPRE 110 um). Over the five corners the replica's o1 spreads by 27 mV: 13 mV between slow_cold and ss_bcs_cold, which differ only in the passives' corner, about 10 mV from the supply, since the resistor carries 30% more at 1.32 V than at 1.08 V, and the rest from process and temperature.
+#. A shorter pulse (C3 8.5 um square) with a vcas pre-charge four times stronger: o1 and vcas do not reach their targets in 0.21 to 0.32 us, and the wake-up was 0.92 to 0.96 us at ff_wcs_hot_low and 1.18 to 1.35 us at slow_cold.
+#. The start-up injector held off during the pulse (a switch on su from the pulse): the nbias feed of the start-up cell stopped with it, the tail had no current at the cold corners, and slow_cold took 1.11 us. With a switch in the injector's source alone, the 20 ns power-down at ff_bcs_cold_high overshot by 8% instead of 19%, but the settled power-down there overshot by 17% when the injector came on after the pulse.
+#. Half the compensation capacitor (39 um square), run on the loop bench with the schematic core: 1.8 MHz at ff_wcs_hot_low, but the phase margin at ss_bcs_cold fell to 40 deg against the 45 deg row. The loop's unity-gain frequency at ss_bcs_cold is 2.6 times that at ff_wcs_hot_low (2.2 against 0.86 MHz with the full capacitor), mostly because the first stage and M6 run in weak inversion from a current that does not rise with temperature.
+
+The vg pre-charge stays with RPRE at 180 um. It lowers the enable overshoot at fast_hot from 6.4% (sign-off run) to 2.8% (signoff sim of the wake bench), leaves it at 17.5% at the crossing ff_bcs_cold_high (17.4% without it, 19.3% with MSV 10 um wide), and changes the wake-up by less than 0.05 us. wakeup_07 is met at tt, fast_hot and ss_bcs_cold and missed at slow_cold and ff_wcs_hot_low (figures in the crossings and results tables), and it stays on signoff/pending. A replica current that follows the trimmed current over the supply and the resistor corner, or a tail current that rises with temperature so that the hot corners get the loop speed of the cold ones, are the two ways left, and neither was tried.
+
+The wake bench now also covers 50 ns of power-down, a 150 ns enable pulse followed by 200 ns of power-down, and an enable edge halfway up a 2 us supply ramp (row wake_midramp, from the supply reaching 95%). It prints the supply current at the power-down edge. The pulse gate fired for about 7 ns on a falling enable edge, because the ramp reset M10 took en_n, which rises before ena falls, and the pulse's switches then drew up to 160 uA at fast_hot and lifted the outputs to 29 uA. M10 now takes ena turned back by one inverter, so the ramp empties only once ena is low, and the 20 ns and 50 ns power-down cases still rearm the pulse. The power-down edge still draws 93 to 130 uA for about 5 ns (0.7 to 1.0 pC in the 100 ns after the edge), most of it M5 charging pg's 3 pF to vdd, and the outputs still rise to 29 uA for about 2 ns at fast_hot while the switches pull vcas down through the cascodes' gate-drain capacitance.
+
 Crossings outside CI
 --------------------
 
@@ -353,7 +372,7 @@ Port lists changed from the architecture
      - nbias receives the start-up feed that runs the op-amp's tail before pg falls
    * - powerdown
      - vdd vss en pg vg vcas nbias o1 ena
-     - o1 is held at vdd in power-down and pre-charged from a replica diode on the enable edge, ena is the buffered enable for every other block
+     - o1 is held at vdd in power-down and pre-charged from a replica diode on the enable edge, vg is pre-charged from a diode at the unit's density, ena is the buffered enable for every other block
    * - trim_ladder
      - vrb vss trim0..trim4 vdd ena
      - each bit is gated by ena, so the pins see only small logic gates in power-down

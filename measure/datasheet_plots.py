@@ -27,6 +27,7 @@ SWEEP_COLUMNS = ["temp_c", "vdd_v", "code", "i0_a", "i1_a", "i2_a", "i3_a"]
 CODE_COLUMNS = ["code", "iloop_a", "vr_v", "vg_v", "i0_a", "i1_a", "i2_a", "i3_a", "isup_a"]
 OUTPUT_COLUMNS = ["i0_a", "i1_a", "i2_a", "i3_a"]
 PROBES = ["i(vam0)", "i(vam1)", "i(vam2)", "i(vam3)"]
+PRECHARGED = {"vg": "v(xdut.vg)", "o1": "v(xdut.o1)"}
 CODES = 32
 TARGET_UA = 20.0
 NOMINAL_VDD = 1.2
@@ -216,6 +217,18 @@ def wake_data(runs, corner):
     after = (time >= edge) & (time <= WAKE_STOP)
     ratios = [table.real(name) / value for name, value in zip(PROBES, final)]
 
+    # pre-charged nodes against their value before the power-down that precedes the edge
+    falls = np.flatnonzero((enable[:-1] >= 0.5 * np.max(enable)) & (enable[1:] < 0.5 * np.max(enable)))
+    falls = falls[time[falls] < edge]
+    if len(falls) == 0:
+        raise MeasureError(f"{table.path}: no falling edge of v(en) before the rising edge at {edge * 1e6:g} us")
+    # 20 ns ahead of the crossing, before the power-down switches act
+    running = max(int(np.searchsorted(time, time[falls[-1]] - 20e-9)) - 1, 0)
+    nodes = {}
+    for node, column in PRECHARGED.items():
+        voltage = table.real(column)
+        nodes[node] = (voltage[window] - voltage[running]) * 1e3
+
     # overshoot as measure.settle counts it, never below 0
     overshoot, peak_output, peak_time = 0.0, 0, edge
     for index, ratio in enumerate(ratios):
@@ -226,6 +239,7 @@ def wake_data(runs, corner):
     return {
         "time": (time[window] - edge) * 1e6,
         "percent": [ratio[window] * 100 for ratio in ratios],
+        "nodes_mv": nodes,
         "overshoot": overshoot,
         "peak_output": peak_output,
         "peak_time": (peak_time - edge) * 1e6,
@@ -376,8 +390,8 @@ def largest_overshoot(data):
 
 def wake_plot(data, label):
     worst = largest_overshoot(data)
-    figure, axes = new_figure()
-    figure.subplots_adjust(left=0.11, right=0.72, top=0.9, bottom=0.15)
+    figure, (axes, bottom) = new_figure(2, sharex=True, gridspec_kw={"height_ratios": [2.2, 1]})
+    figure.subplots_adjust(left=0.11, right=0.72, top=0.9, bottom=0.13, hspace=0.08)
     colours = palette(data)
     axes.axhspan(100 - BAND * 100, 100 + BAND * 100, color="0.8", label=f"+-{BAND * 100:g}% of final")
 
@@ -395,12 +409,21 @@ def wake_plot(data, label):
     axes.annotate(f"+{peak['overshoot']:.2f}% (iout{peak['peak_output']})", (peak["peak_time"], top),
                   xytext=(6, 4), textcoords="offset points", fontsize=7)
 
+    node_styles = {"vg": "-", "o1": "--"}
+    for corner, wake in data.items():
+        for node, millivolts in wake["nodes_mv"].items():
+            bottom.plot(wake["time"], millivolts, color=colours[corner], linewidth=0.8, linestyle=node_styles[node])
+
     axes.set_xlim(-WINDOW_BEFORE * 1e6, WINDOW_AFTER * 1e6)
     axes.set_ylim(-5, max(110, top + 8))
-    axes.set_xlabel("time after the enable edge (us)", fontsize=8)
+    bottom.set_ylim(-500, 450)
     axes.set_ylabel("output current (% of final)", fontsize=8)
-    style_axes(axes)
+    bottom.set_ylabel("node - working (mV)", fontsize=8)
+    bottom.set_xlabel("time after the enable edge (us)", fontsize=8)
+    style_axes(axes, bottom)
     side_legend(axes)
+    side_legend(bottom, [Line2D([], [], color="0.2", linestyle=style, label=f"{node}, pre-charged")
+                         for node, style in node_styles.items()])
     return finish(figure, f"Wake-up after 1 us of power-down, {worst} overshoots most", label)
 
 

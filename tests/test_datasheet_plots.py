@@ -105,6 +105,10 @@ def make_corner(runs, corner, chosen=17, peaks=(0.02, 0.08, 0.03, 0.01), temps_r
         # a 50% spike after the second edge lies outside the plotted edge's search
         columns[name] = final * (wake_shape(time, 6.02e-6, 11.02e-6, peak) + wake_shape(time, 11.04e-6, 1, 0.5))
         columns[name] = np.where(time < 5.02e-6, final, columns[name])
+    # vg pulled to 0 in power-down and pre-charged to 40 mV below its working 0.45 V, o1 held at vdd
+    columns["v(xdut.vg)"] = np.where((time >= 5.02e-6) & (time < 6.02e-6), 0.0,
+                                     np.where((time >= 6.02e-6) & (time < 6.32e-6), 0.41, 0.45))
+    columns["v(xdut.o1)"] = np.where((time >= 5.02e-6) & (time < 6.02e-6), 1.2, 0.85)
     write_table(wake / "wake.txt", columns)
     write_table(wake / "final.txt", dict(zip(plots.PROBES, FINALS)))
 
@@ -178,6 +182,17 @@ def test_wake_overshoot_normalised_to_each_final(runs):
     for percent, peak in zip(wake["percent"], (0.02, 0.09, 0.03, 0.01)):
         expected = 100 * wake_shape(6.02e-6 + wake["time"] * 1e-6, 6.02e-6, 11.02e-6, peak)
         assert percent == pytest.approx(expected, abs=1e-3)
+
+
+def test_wake_nodes_against_their_value_before_the_power_down(runs):
+    wake = plots.wake_data(runs, "tt")
+    time = wake["time"]
+    gate, first_stage = wake["nodes_mv"]["vg"], wake["nodes_mv"]["o1"]
+    assert gate[time < 0] == pytest.approx(-450, abs=1e-6)
+    assert gate[(time > 0.01) & (time < 0.29)] == pytest.approx(-40, abs=1e-6)
+    assert gate[time > 0.31] == pytest.approx(0, abs=1e-6)
+    assert first_stage[time < 0] == pytest.approx(350, abs=1e-6)
+    assert first_stage[time > 0.01] == pytest.approx(0, abs=1e-6)
 
 
 def test_fullstep_window_in_us_and_ua(runs):
@@ -254,6 +269,7 @@ def cut_last_line_end(path):
     ("supply/tt_temp_0/supply.txt", keep_lines(2), "at least 3 points"),
     ("wake/tt/wake.txt", cut_last_line_end, "truncated"),
     ("wake/tt/wake.txt", keep_lines(1200), "no rising edge"),
+    ("wake/tt/wake.txt", replace_text("v(xdut.vg)", "v(xdut.vx)"), "no column 'v(xdut.vg)'"),
     ("wake/tt/final.txt", replace_text("\n", "\n2e-05 2e-05 2e-05 2e-05\n"), "expected one row"),
     ("supply_step/tt/supply_step.txt", replace_text("i(vam3)", "i(vam8)"), "no column 'i(vam3)'"),
     ("supply_step/tt/supply_step.txt", keep_lines(5000), "not 45 to 58 us"),

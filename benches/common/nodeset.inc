@@ -4,7 +4,7 @@
 .nodeset v(xdut.vg)=0.45 v(xdut.vr)=0.45 v(xdut.pg)=0.55 v(xdut.vcas)=0.6 v(xdut.nbias)=0.38
 .nodeset v(xdut.xstart.su)=0 v(xdut.xstart.sub)={vdd}
 * the enable buffer at its enabled state: with ena left at 0 Newton fails from here, and so does source stepping
-.nodeset v(xdut.xpd.en_n)=0 v(xdut.ena)={vdd}
+.nodeset v(xdut.xpd.en_n)=0 v(xdut.ena)={vdd} v(xdut.xpd.ena_n)=0
 * timer latches and the headroom detector at their enabled state, since a ramp with a keeper defeats gmin and source stepping
 .nodeset v(xdut.xpd.ramp_pulse)={vdd} v(xdut.xpd.pulse_armed)=0 v(xdut.xpd.pulse_n)={vdd} v(xdut.xpd.pulse)=0
 .nodeset v(xdut.xpd.headroom)={vdd} v(xdut.xpd.brownout)=0 v(xdut.xpd.hold_n)={vdd}

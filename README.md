@@ -32,7 +32,7 @@ The current comes from zero-temperature-coefficient (ZTC) biasing. An op-amp hol
 | ztc_mirror | xschem | nine equal units (W 4.7 um, L 5 um) with weak-inversion cascodes and thick-oxide leg switches at the unit sources, replica in the middle with a resistive level shift that keeps its cascode saturated |
 | trim_ladder | xschem, typed out by cells/trim_ladder_sch.py | 31 equal rppd strips in binary segments, each shorted by an NMOS switch sized for its segment and gated by the buffered enable |
 | startup | xschem | weak pull-up, injectors of a few uA into pg and about 0.5 uA into nbias, released by vr through a latch with hysteresis |
-| powerdown | xschem | enable buffer (the only load on the en pin), power-down switches, o1 held at vdd in power-down, a one-shot pulse on the enable edge that pre-charges vcas and sets o1 from a replica diode of the op-amp's second stage, and a headroom detector that holds o1 at vdd and the pulse on through a brown-out |
+| powerdown | xschem | enable buffer (the only load on the en pin), power-down switches, o1 held at vdd in power-down, a one-shot pulse on the enable edge that pre-charges vcas, pre-charges vg from a diode at the unit's density and sets o1 from a replica diode of the op-amp's second stage, and a headroom detector that holds o1 at vdd and the pulse on through a brown-out |
 
 ## Pins
 

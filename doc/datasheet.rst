@@ -67,7 +67,7 @@ Power-down and wake-up
 
 With en low, the buffered enable opens the mirror's leg switches (thick-oxide NMOS), turns off every source of the loop by pulling pg to vdd, and discharges vg, vcas and nbias. The trim bits and the op-amp's second stage are gated by the same buffered enable. A weak PMOS holds the op-amp's first-stage output o1 at vdd, so every node has a defined state however long the power-down lasts and at the first enable after power-on.
 
-A rising enable edge releases the loop and starts a one-shot pulse of 0.28 to 0.44 us at the five corners (0.19 to 0.54 us at the six crossings). During the pulse a current of about 1 uA pre-charges vcas, and o1 is tied to a diode-connected copy of the op-amp's second stage (eight times M6, fed through an rppd resistor). This brings o1 to within 3 to 30 mV of its working value and the outputs to 62 to 102% of their final current by the end of the pulse. The start-up cell pulls pg down and feeds the op-amp's tail until vr reaches a third to two thirds of its working value, and a latch keeps it released unless vr falls again by about 50 mV. When the pulse ends the loop takes over, and the outputs settle within 1% in 0.5 to 1.2 us at the five corners with at most 6.5% of overshoot, and in up to 1.37 us with up to 17% of overshoot (ff_bcs_cold_high, after 20 ns of power-down) at the crossings. The same holds after a power-down of any length, including the first enable after power-on. With en tied high the outputs settle within 1% at most 0.96 us after a 1 us supply ramp reaches 95% of its final value (1.18 us at the crossings), at most 1.81 us after a 10 us ramp, and before a 100 us ramp reaches 95%. These figures are from signoff run signoff/cobble_bias.toml and make crossings on the extracted core with the other cells on their schematics, the 10 us ramp from one signoff sim run of the startup bench at the five corners.
+A rising enable edge releases the loop and starts a one-shot pulse of 0.28 to 0.45 us at the five corners (0.19 to 0.54 us at the six crossings). During the pulse a current of about 1 uA pre-charges vcas, a diode of two unit fingers beside the replica pre-charges vg to about the replica's own V_GS, and o1 is tied to a diode-connected copy of the op-amp's second stage (eight times M6, fed through an rppd resistor). This brings o1 to within 3 to 30 mV of its working value by the end of the pulse. The start-up cell pulls pg down and feeds the op-amp's tail until vr reaches a third to two thirds of its working value, and a latch keeps it released unless vr falls again by about 50 mV. When the pulse ends the loop takes over, and the outputs settle within 1% in 0.58 to 1.20 us at the five corners with at most 1.2% of overshoot, and in up to 1.37 us with up to 17.5% of overshoot (ff_bcs_cold_high, after 20 ns of power-down) at the crossings. The same holds after a power-down of 20 ns to 1 ms, after a 150 ns enable pulse and at the first enable after power-on. The wake-up misses the project's 0.7 us row at slow_cold and ff_wcs_hot_low and at three crossings. An enable that rises halfway up a 2 us supply ramp settles within 0.80 us of the supply reaching 95%. With en tied high the outputs settle within 1% at most 0.97 us after a 1 us supply ramp reaches 95% of its final value (1.20 us at the crossings), at most 1.81 us after a 10 us ramp, and before a 100 us ramp reaches 95%. A falling enable edge draws 58 to 130 uA from the supply for about 5 ns while pg is pulled to vdd (0.7 to 0.85 pC in the 100 ns after the edge). These figures are from signoff run signoff/cobble_bias.toml and make crossings on the extracted core with the other cells on their schematics, the 10 us ramp from one signoff sim run of the startup bench at the five corners on the circuit before the vg pre-charge.
 
 Supply steps and brown-outs
 ---------------------------
@@ -145,11 +145,11 @@ Trim transfer at 27 C and 1.2 V, outputs at 0.675 V, at every corner (transistor
 
 .. image:: plot_supply.png
 
-Output current against supply at the chosen code, at every corner, at 0 C and 110 C. The first point of some sweeps (fast_hot at 0 C, slow_cold at 110 C) stands 0.2 to 0.26% off the rest, which doc/design_notes.rst records as a bench artifact.
+Output current against supply at the chosen code, at every corner, at 0 C and 110 C.
 
 .. image:: plot_wake.png
 
-Wake-up after 1 us of power-down, normalised to the final current.
+Wake-up after 1 us of power-down, normalised to the final current, and below it vg (pre-charged by the diode beside the replica) and o1 (pre-charged from the replica of M6) against their working values.
 
 Behavioural model
 -----------------

@@ -136,6 +136,8 @@ First point of the supply sweeps
 
 The supply bench sweeps 1.08 to 1.32 V from a fresh operating point at 1.08 V. In two of the ten sweeps of the sign-off run (fast_hot at 0 C, slow_cold at 110 C) that first point stands 0.2 to 0.26% away from the line through the rest, so it is a different operating point and not the continuation. The span_pct figure includes it, so it can only read high. The cause has not been found.
 
+With the operating points by Newton iteration (Operating points by Newton iteration and the run time) the first points lie on the line at every corner of the sign-off run, and the worst span fell from 0.29% to 0.21%. The sweep at ss_bcs_cold and 0 C still starts from the transient fallback.
+
 Outputs followed supply steps
 -----------------------------
 
@@ -282,14 +284,31 @@ Trials on the extracted core with the other cells on their schematics, each a sh
 #. The start-up injector held off during the pulse (a switch on su from the pulse): the nbias feed of the start-up cell stopped with it, the tail had no current at the cold corners, and slow_cold took 1.11 us. With a switch in the injector's source alone, the 20 ns power-down at ff_bcs_cold_high overshot by 8% instead of 19%, but the settled power-down there overshot by 17% when the injector came on after the pulse.
 #. Half the compensation capacitor (39 um square), run on the loop bench with the schematic core: 1.8 MHz at ff_wcs_hot_low, but the phase margin at ss_bcs_cold fell to 40 deg against the 45 deg row. The loop's unity-gain frequency at ss_bcs_cold is 2.6 times that at ff_wcs_hot_low (2.2 against 0.86 MHz with the full capacitor), mostly because the first stage and M6 run in weak inversion from a current that does not rise with temperature.
 
-The vg pre-charge stays with RPRE at 180 um. It lowers the enable overshoot at fast_hot from 6.4% (sign-off run) to 2.8% (signoff sim of the wake bench), leaves it at 17.5% at the crossing ff_bcs_cold_high (17.4% without it, 19.3% with MSV 10 um wide), and changes the wake-up by less than 0.05 us. wakeup_07 is met at tt, fast_hot and ss_bcs_cold and missed at slow_cold and ff_wcs_hot_low (figures in the crossings and results tables), and it stays on signoff/pending. A replica current that follows the trimmed current over the supply and the resistor corner, or a tail current that rises with temperature so that the hot corners get the loop speed of the cold ones, are the two ways left, and neither was tried.
+The vg pre-charge stays with RPRE at 180 um. In the sign-off run of this change (signoff run signoff/cobble_bias.toml in the checkout, extracted core) the enable overshoot is 1.13% at worst (fast_hot, 6.4% before), and the wake-up is 0.63 us at tt, 1.06 us at slow_cold, 0.62 us at fast_hot, 0.58 us at ss_bcs_cold and 1.20 us at ff_wcs_hot_low, within 0.05 us of the run before. make crossings gives 17.5% of overshoot at ff_bcs_cold_high (17.4% before; 19.3% in a short deck with MSV 10 um wide). wakeup_07 is met at tt, fast_hot and ss_bcs_cold and missed at slow_cold and ff_wcs_hot_low, and it stays on signoff/pending. A replica current that follows the trimmed current over the supply and the resistor corner, or a tail current that rises with temperature so that the hot corners get the loop speed of the cold ones, are the two ways left, and neither was tried.
 
-The wake bench now also covers 50 ns of power-down, a 150 ns enable pulse followed by 200 ns of power-down, and an enable edge halfway up a 2 us supply ramp (row wake_midramp, from the supply reaching 95%). It prints the supply current at the power-down edge. The pulse gate fired for about 7 ns on a falling enable edge, because the ramp reset M10 took en_n, which rises before ena falls, and the pulse's switches then drew up to 160 uA at fast_hot and lifted the outputs to 29 uA. M10 now takes ena turned back by one inverter, so the ramp empties only once ena is low, and the 20 ns and 50 ns power-down cases still rearm the pulse. The power-down edge still draws 93 to 130 uA for about 5 ns (0.7 to 1.0 pC in the 100 ns after the edge), most of it M5 charging pg's 3 pF to vdd, and the outputs still rise to 29 uA for about 2 ns at fast_hot while the switches pull vcas down through the cascodes' gate-drain capacitance.
+The wake bench now also covers 50 ns of power-down, a 150 ns enable pulse followed by 200 ns of power-down, and an enable edge halfway up a 2 us supply ramp (row wake_midramp, from the supply reaching 95%). It prints the supply current at the power-down edge. The pulse gate fired for about 7 ns on a falling enable edge, because the ramp reset M10 took en_n, which rises before ena falls, and the pulse's switches then drew up to 160 uA at fast_hot and lifted the outputs to 29 uA. M10 now takes ena turned back by one inverter, so the ramp empties only once ena is low, and the 20 ns and 50 ns power-down cases still rearm the pulse. The power-down edge still draws 58 to 130 uA for about 5 ns (0.7 to 0.85 pC in the 100 ns after the edge), at the time M5 pulls pg's 3 pF to vdd on the waveform at fast_hot, and the outputs still rise to 29 uA for about 2 ns at fast_hot while the switches pull vcas down through the cascodes' gate-drain capacitance.
+
+Operating points by Newton iteration and the run time
+-----------------------------------------------------
+
+Every bench converged its operating points only by ngspice's transient fallback, about 4 s each, and a fresh-clone CI run took 30.5 minutes (spec stage 1275 s, faults 489 s). The trim search's operating points failed because the buffered enable ena had no nodeset: from ena at 0 Newton iteration failed at every code. ena and en_n now have nodesets at their enabled state, the logic nodesets follow the run's supply parameter vdd (which signoff sets last in the deck), o1 has none, and itl1 is 400, since some points need 110 to 160 iterations. A nodeset on o1 held it at a wrong value in the first iterations, where it sets the loop's current, and then Newton failed: with vdd - 0.35 V the 1.32 V runs failed in the search at 1.2 V, and with 0.77 V they failed at 1.32 V and 110 C. The model bench no longer runs an operating point for each code and supply. One dc sweep of an index node walks the trim bits and the supply from point to point, each point starting from the last, and the circuit deck takes its code from the blocks deck's 27 C points instead of searching again.
+
+Where both converged, the new points agree with the old ones to about 7 ppm. The points that the fallback produced had not settled, and several figures moved by more than noise. The 110 C points of the trimmed bench moved by 0.02 to 0.1% (checked by sweeping from the cold end and with reltol 1e-6), so tc_ppm at fast_hot went from 29.6 to 22.9 ppm/C and at ff_wcs_hot_low from 10.5 to 16.8 ppm/C. The supply sweeps of the CI run had repeated values at different supplies (19.86950 uA at four supplies at tt, 0 C), and the worst supply span went from 0.287% to 0.214%. The model bench's 110 C points moved by 0.1 to 0.2%. Its old value at tt, 110 C was 6.8081 uA, and gmin stepping and an approach from 55 C both give 6.8016 uA.
+
+In the sign-off run of this change (signoff run signoff/cobble_bias.toml in the checkout) 47 of the 250 plain-deck runs still have at least one operating point from the fallback, and signoff notes it for ten of the eleven plain benches (all but function). The failures are at ss_bcs_cold and slow_cold (one operating point after the trim search, at the corner's own temperature and supply, in most benches), at tt in margins at 1.08 V and in 6 of the 30 mismatch samples (every operating point of the search in those samples), and in the model bench once at slow_cold and once at ss_bcs_cold. Each operating point starts from the nodesets, not from the one before, and the nodesets can follow only the run's supply, while the search runs at 1.2 V and the measurement at the corner. In the failing points the log shows the rppd model warning that V(i1,c) exceeds vmax on RZ, between o1 and the compensation capacitor's node nz, and then a singular matrix at a node of the loop's resistor string: Newton drives nz, which has no DC path but RZ, far out, and the resistor model stops conducting. Three mends were tried on the whole sign-off run and not kept:
+
+#. A nodeset on nz at vdd - 0.35 V: the same failure as the nodeset on o1, 93 runs with a fallback.
+#. A nodeset on nz at 0.85 V, the value at 1.2 V: 64 runs with a fallback (147 operating points against 159 without it).
+#. option rshunt = 1e11 (100 GOhm from every node to ground) with itl1 1000: fallbacks at only five benches, but it adds about 10 pA per volt on every node, about 3 nA to the power-down supply figure, and new failures at fast_hot and ff_wcs_hot_low.
+
+The 200-sample mismatch run (signoff sim signoff/cobble_bias.toml match --samples 200, on the circuit of this change) gave a value in every sample, none lost to a failed transient operating point, and 51 of the 200 samples have at least one operating point from the fallback. Its output-to-output sigma is 0.63%.
+
+On 8 cores the whole sign-off of cobble_bias now takes about 6 minutes (spec stage 273 to 308 s, faults 56 to 81 s), where it took 29.4 minutes before. The trimmed bench went from about 28 s to 1 to 4 s a run, the model bench from 250 to 330 s to 13 to 81 s a corner, and the fault trim_bits_exchanged, which reruns the model bench at every corner, from 488 s to under 90 s. Nothing was dropped: every corner, sample, case and row runs as before, and the wake bench has three cases more.
 
 Crossings outside CI
 --------------------
 
-make crossings runs the function, trimmed, supply, margins, wake, powerdown, active, loop, startup and supply_step benches at sf_hot_low (sf, 1.08 V, 110 C), sf_cold_high (sf, 1.32 V, 0 C), fs_hot_low, fs_cold_high, ss_wcs_hot_low (ss, wcs passives, 1.08 V, 110 C) and ff_bcs_cold_high (ff, bcs passives, 1.32 V, 0 C), with the typical passives where none are named. The run below is the one on the circuit as it stands, with the o1 pre-charge, the 2 um long release devices (Slow first wake-up, start-up dwell and a limit cycle of the injector), MFEED (Layout share of the 100 mV steps) and the headroom detector (Brown-out overshoot), on the extracted core with the other cells on their schematics, without mismatch samples. Every run gave a value and every row is met. Runs before MFEED and the detector had missed the 100 mV steps (3.26 to 4.68%, 4.68% at sf_cold_high) and the brown-out peak (40 to 242%), and the output cascode at ss_wcs_hot_low, 15.4 mV in an earlier run, now keeps 24.3 mV. The wake-up now includes the first enable after power-on and a settled power-down, and start-up after the 1 us ramp takes 1.18 us at worst, against 9.83 us at fs_hot_low in the run before the pre-charge. The enable overshoot is 17.4% at ff_bcs_cold_high after 20 ns of power-down, against 14.0% before MFEED and 11.4% before the pre-charge, so this row keeps only 2.6 points there. Its waveform shows vcas lifted to 0.68 V by its pre-charge against 0.57 V working, pg down to 0.75 V against 0.81 V working after the injector lets go, and vr up to 0.56 V against 0.41 V, so the outputs stand highest at the end of the pulse and the loop brings them back within 0.15 us. After a dip the outputs are back within 1% in 0.35 to 3.3 us (3.3 us at fs_hot_low, 2.7 us at sf_hot_low). This run was made before the benches set nodesets on the detector's nodes; it found an operating point at every crossing without them.
+make crossings runs the function, trimmed, supply, margins, wake, powerdown, active, loop, startup and supply_step benches at sf_hot_low (sf, 1.08 V, 110 C), sf_cold_high (sf, 1.32 V, 0 C), fs_hot_low, fs_cold_high, ss_wcs_hot_low (ss, wcs passives, 1.08 V, 110 C) and ff_bcs_cold_high (ff, bcs passives, 1.32 V, 0 C), with the typical passives where none are named. The run below is the one on the circuit as it stands, with the vg pre-charge and the pulse reset on ena (Gate pre-charge and the 0.7 us wake-up) and the nodesets of Operating points by Newton iteration and the run time, on the extracted core with the other cells on their schematics, without mismatch samples. It took 7.7 minutes on 4 cores, and 40 of its 121 runs have at least one operating point from the fallback. Every run gave a value. Every row is met but two project rows: wake_overshoot, whose limit went from 20% to 10% with this change, is 17.5% at ff_bcs_cold_high (17.4% in the run before the vg pre-charge), and wakeup_07 is missed at ss_wcs_hot_low (1.37 us), fs_hot_low (1.12 us) and sf_hot_low (1.04 us). Both are on signoff/pending. At ff_bcs_cold_high the overshoot comes after 20 ns of power-down, where o1 is still near its working value and the start-up injector pulls pg below its working value until vr releases it. The tempco went from 32.8 to 26.7 ppm/C at worst. At the five corners the same kind of change was traced to the 110 C points, which no longer come from the transient fallback. After a dip the outputs are back within 1% in 0.36 to 3.3 us (3.3 us at fs_hot_low, 2.7 us at sf_hot_low).
 
 .. list-table::
    :header-rows: 1
@@ -301,53 +320,59 @@ make crossings runs the function, trimmed, supply, margins, wake, powerdown, act
      - 0.95%
      - fs_hot_low
    * - iout_trimmed (outputs at 0.55 and 0.8 V)
-     - 1.07%
+     - 1.04%
      - fs_hot_low, 1.08 V, 0.8 V
    * - iout_trimmed_high_vout (outputs at 1.0 V)
-     - 1.25%
+     - 1.21%
      - fs_hot_low, 1.08 V
    * - tempco, tempco_50
-     - 32.8 ppm/C
-     - ff_bcs_cold_high, 1.08 V, 0.8 V
+     - 26.7 ppm/C
+     - fs_hot_low, 1.08 V, 0.8 V
    * - supply
-     - 0.26%
-     - sf_hot_low, 110 C
+     - 0.21%
+     - ss_wcs_hot_low, 0 C
    * - stack_saturation
-     - 22.5 mV
+     - 22.4 mV
      - ff_bcs_cold_high, 1.08 V, 0.55 V
    * - loop_error
-     - 0.91 mV
-     - fs_hot_low, 1.08 V
-   * - wakeup (every power-down time, first enable, settled power-down)
+     - 0.84 mV
+     - fs_hot_low, 1.08 V, 0.8 V
+   * - wakeup (every case of the wake bench)
      - 1.37 us
      - ss_wcs_hot_low
-   * - wake_overshoot
-     - 17.4%
+   * - wakeup_07 (at most 0.7 us, missed)
+     - 1.37 us, 1.12 us, 1.04 us
+     - ss_wcs_hot_low, fs_hot_low, sf_hot_low
+   * - wake_overshoot (at most 10%, missed)
+     - 17.5%
      - ff_bcs_cold_high, 20 ns off
+   * - wake_midramp
+     - 1.04 us
+     - ss_wcs_hot_low
    * - pd_supply (supply and pins)
-     - 67.2 nA
+     - 67.4 nA
      - fs_hot_low
    * - pd_output, pd_output_unpowered
      - 0.70 nA, 0.70 nA
      - fs_hot_low
    * - active
      - 37.4 uA
-     - fs_hot_low
+     - fs_cold_high
    * - stability (chosen code and codes 0 and 31)
-     - 65.0 deg
+     - 65.2 deg
      - ff_bcs_cold_high
    * - startup, startup_2us
-     - 1.18 us
+     - 1.20 us
      - ss_wcs_hot_low, 1 us ramp
    * - step_dev
-     - 2.32%
+     - 2.31%
      - sf_cold_high
    * - fullstep_dev
-     - 4.43%
+     - 4.41%
      - sf_cold_high
    * - brownout_peak
-     - 3.3%
-     - sf_cold_high
+     - 4.1%
+     - ff_bcs_cold_high
 
 Port lists changed from the architecture
 ----------------------------------------

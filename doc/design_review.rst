@@ -303,3 +303,58 @@ A review of the design with the o1 pre-charge ran the supply-step bench at every
      - risks iout_trimmed
      - No change in this review. The row has been met in make crossings since the loop was resized to regulate at every code (design notes, Loop out of regulation at code 31), with 24.3 mV at ss_wcs_hot_low and 22.5 mV at worst (ff_bcs_cold_high) in the last run.
      - margins bench, stack_saturation at 0 and 110 C, at every corner and in make crossings.
+
+Cases from the review of the gate pre-charge, operating points and run time
+---------------------------------------------------------------------------
+
+A review of the signed-off design read the wake bench's loop nodes at every corner, the run logs of every bench and the time of a fresh-clone CI run, and tried the README's set-up on a machine with only numpy installed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The specification's fifth block pre-charges the gate node, but the overshoot mend had removed the vg pre-charge, so vg charged from the loop's own current.
+     - departs from the specification
+     - MVR, a diode of two unit fingers, joins vg through its source switch during the pulse and draws about 0.6 to 0.96 of the working density from RVP, so vg starts from the replica's own V_GS. It lowers the enable overshoot at fast_hot and leaves the wake-up within 0.05 us of where it was.
+     - wake bench at every corner (rows wakeup, wakeup_07, wake_overshoot); the datasheet's wake plot shows vg and o1 from the enable edge.
+   * - G2
+     - The wake-up is 0.58 to 1.20 us at the five corners, against the 0.7 us of an own row, after every power-down time and at the first enable.
+     - misses wakeup_07
+     - Not met. At the wcs corners the o1 replica ends the pulse 16 to 30 mV above its working value and the loop needs 0.5 to 0.75 us after the pulse. Five trials are recorded (design notes, Gate pre-charge and the 0.7 us wake-up). The row is on signoff/pending with its figures.
+     - wake bench, row wakeup_07 at every corner; wake_overshoot tightened to 10%.
+   * - G3
+     - Short power-downs, short enable pulses and an enable while the supply still ramps were never run.
+     - risks wakeup
+     - The wake bench adds 50 ns of power-down and a 150 ns enable pulse with 200 ns of power-down after it, both under the wake-up rows, and an enable edge halfway up a 2 us supply ramp (row wake_midramp, 2 us from the supply reaching 95%).
+     - wake bench at every corner and in make crossings.
+   * - G4
+     - A falling enable edge draws 42 uA for about 2 ns at fast_hot and lifts the outputs to 24 to 30 uA, with no cause traced.
+     - risks the next stage
+     - The ramp reset took en_n, which rises before ena falls, so the pulse gate fired for about 7 ns on every falling edge. It now takes ena turned back by an inverter. The edge still draws 58 to 130 uA for about 5 ns (0.7 to 0.85 pC in 100 ns), at the time M5 pulls pg to vdd on the fast_hot waveform, and the outputs rise for about 2 ns while vcas is pulled down through the cascodes' gate-drain capacitance.
+     - wake bench, figures pd_edge_peak_ua and pd_edge_charge_pc at every corner; no row bounds them.
+   * - O1
+     - Every bench converged its operating points only by ngspice's transient fallback, at every corner, so nodes could be left unsettled and each point cost about 4 s.
+     - risks every row
+     - ena and en_n got nodesets at their enabled state, the logic nodesets follow the run's supply, o1 lost its nodeset and itl1 is 400. The model bench walks its points in one dc sweep. Not fully met: 47 of 250 plain-deck runs still fall back once or more, at ss_bcs_cold and slow_cold after the search, in margins at tt and 1.08 V, and in 6 of 30 mismatch samples, where Newton drives nz past the rppd model's vmax (design notes, Operating points by Newton iteration and the run time).
+     - signoff run signoff/cobble_bias.toml notes each bench that still falls back; the run logs name the failing operating points.
+   * - O2
+     - A 200-sample run at tt lost 1 to 4 samples to a failed transient operating point.
+     - risks mismatch
+     - The operating points above. signoff sim signoff/cobble_bias.toml match --samples 200 gave a value in all 200 samples, 51 of them with an operating point from the fallback, and 0.63% of sigma.
+     - the 200-sample run, recorded in the design notes; CI runs 30 samples.
+   * - T1
+     - A fresh-clone CI run took 34.5 minutes on 8 cores, past the 30-minute aim.
+     - risks CI
+     - The operating points (O1) and the model bench's sweep cut the sign-off of cobble_bias to about 6 minutes on 8 cores with every corner, sample, case and row. The faults stay on their rows, and trim_bits_exchanged still moves the model's figure (10.9 to 18.0%).
+     - .ci/run on a fresh clone, its time given as a benchmark in the closing note, not a timed test.
+   * - U1
+     - On a machine with only numpy, make test stopped without pytest and make signoff stopped at the model bench without scipy, since only .ci/run installed the packages.
+     - blocks set-up
+     - requirements.txt pins every package that the project imports, make python-packages installs it into the python3 on PATH, and make signoff, make test and the other Python goals depend on it. .ci/run uses the same list. A test checks that the list matches the project's imports.
+     - tests/test_requirements.py; make test on a fresh clone in a fresh virtual environment with an empty HOME (242 passed), and make signoff there up to the function bench, with the model bench run in the same environment.

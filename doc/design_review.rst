@@ -351,10 +351,10 @@ A review of the signed-off design read the wake bench's loop nodes at every corn
    * - T1
      - A fresh-clone CI run took 34.5 minutes on 8 cores, past the 30-minute aim.
      - risks CI
-     - The operating points (O1) and the model bench's sweep cut the sign-off of cobble_bias to about 6 minutes on 8 cores with every corner, sample, case and row. The faults stay on their rows, and trim_bits_exchanged still moves the model's figure (10.9 to 18.0%).
+     - The operating points (O1) and the model bench's sweep cut the sign-off of cobble_bias to about 6 minutes on 8 cores with every corner, sample, case and row. The faults stay on their rows, and trim_bits_exchanged still moves the model's figure (10.9 to 18.7%).
      - .ci/run on a fresh clone, its time given as a benchmark in the closing note, not a timed test.
    * - U1
      - On a machine with only numpy, make test stopped without pytest and make signoff stopped at the model bench without scipy, since only .ci/run installed the packages.
      - blocks set-up
      - requirements.txt pins every package that the project imports, make python-packages installs it into the python3 on PATH, and make signoff, make test and the other Python goals depend on it. .ci/run uses the same list. A test checks that the list matches the project's imports.
-     - tests/test_requirements.py; make test on a fresh clone in a fresh virtual environment with an empty HOME (242 passed), and make signoff there up to the function bench, with the model bench run in the same environment.
+     - tests/test_requirements.py; on a fresh clone with an empty HOME and a fresh virtual environment without any package, make test (246 passed) and make signoff (both configurations whole, cobble_bias OPEN on wakeup_07 alone, cobble_core PASS).

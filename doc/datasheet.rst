@@ -1,7 +1,7 @@
 cobble-bias datasheet
 =====================
 
-cobble-bias is a bias-current IP for IHP SG13G2. It sinks four 20 uA currents that hold within 5% over process, a 1.08 to 1.32 V supply and 0 to 110 C after one trim at 27 C and 1.2 V. An enable pin powers it down to about 100 nA and wakes it within about 1 us, without a current spike on the outputs.
+cobble-bias is a bias-current IP for IHP SG13G2. It sinks four 20 uA currents that hold within 5% over process, a 1.08 to 1.32 V supply and 0 to 110 C after one trim at 27 C and 1.2 V. An enable pin powers it down to about 100 nA. It wakes within 1.2 us with at most 1.2% of overshoot at the five sign-off corners, and within 1.4 us at the crossings, where a short power-down gives up to 17.5% of overshoot (ff_bcs_cold_high, after 20 ns). These figures are from signoff run signoff/cobble_bias.toml and make crossings, extracted core.
 
 The current comes from zero-temperature-coefficient (ZTC) biasing. An op-amp holds the voltage across an rppd resistor equal to the gate voltage of a diode-connected sg13_lv NMOS replica, so the loop current is V_G / R. The op-amp sets the sources' gate voltage pg through a current into a diode matched to them, so pg follows the supply by itself and a supply step does not reach the outputs through the loop's bandwidth. The replica runs just above its ZTC point, where V_G rises with temperature at the resistor's own rate, so V_G / R is flat to first order. Four cascoded copies of the replica, each of two units placed common-centroid with it, are the outputs. A resistive level shift keeps the replica's cascode saturated, and each leg has a thick-oxide switch at its unit's source. A 5-bit code on pins trims R once per die.
 

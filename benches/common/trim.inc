@@ -85,7 +85,23 @@ while index < 32
   let index = index + 1
 end
 
-* range and the step beside the chosen code
+* both codes beside the chosen one, so the step beside it does not depend on the search's path
+let search[2] = $best - 1
+if search[2] >= 0
+  let code = search[2]
+  if sweep_mean[code] < 0
+    .include code_op.inc
+  end
+end
+let search[2] = $best + 1
+if search[2] <= 31
+  let code = search[2]
+  if sweep_mean[code] < 0
+    .include code_op.inc
+  end
+end
+
+* range and the larger step beside the chosen code
 let lower = $best - 1
 let upper = $best + 1
 let stepnear = 0

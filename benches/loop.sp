@@ -12,6 +12,7 @@ vinj lo li dc 0 ac 0
 .nodeset v(xpd.en_n)=0 v(ena)={vdd} v(xpd.ena_n)=0
 .nodeset v(xpd.ramp_pulse)={vdd} v(xpd.pulse_armed)=0 v(xpd.pulse_n)={vdd} v(xpd.pulse)=0
 .nodeset v(xpd.headroom)={vdd} v(xpd.brownout)=0 v(xpd.hold_n)={vdd}
+.nodeset v(vrb)=0.1 v(xtrim.q4)=0.07 v(xtrim.q3)=0.05 v(xtrim.q2)=0.03 v(xtrim.q1)=0.01
 .nodeset v(vg)=0.45 v(vr)=0.45 v(li)=0.55 v(vcas)=0.65 v(nbias)=0.38 v(xstart.su)=0 v(xstart.sub)={vdd}
 iinj 0 li dc 0 ac 0
 

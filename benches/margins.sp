@@ -15,6 +15,7 @@ xpd vdd 0 en pg vg vcas nbias o1 ena powerdown
 .nodeset v(xpd.en_n)=0 v(ena)={vdd} v(xpd.ena_n)=0
 .nodeset v(xpd.ramp_pulse)={vdd} v(xpd.pulse_armed)=0 v(xpd.pulse_n)={vdd} v(xpd.pulse)=0
 .nodeset v(xpd.headroom)={vdd} v(xpd.brownout)=0 v(xpd.hold_n)={vdd}
+.nodeset v(vrb)=0.1 v(xtrim.q4)=0.07 v(xtrim.q3)=0.05 v(xtrim.q2)=0.03 v(xtrim.q1)=0.01
 
 .param vdd=1.2 vout=0.8
 vsup vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})

@@ -21,11 +21,18 @@ The replica is described by the EKV interpolation, written for the gate voltage 
    \beta = \beta_0 \left(\frac{T}{T_0}\right)^{-\mu}, \qquad
    V_{th} = V_{th0} - k_{vt} (T - T_0)
 
-The ladder removes a fixed resistance per code step, because every switch is sized to its own segment:
+The ladder is built in four quarters. Trim4 and trim3 pick the quarter m, and each quarter has a fixed part of its own and a 3-bit binary fine ladder on trim2 to trim0. Within a quarter every code removes the same resistance r_step,m, and the step from the last code of one quarter to the first of the next removes the carry r_carry,m:
 
 .. math::
 
-   R = (r_{top} - r_{step}\,\mathrm{code})\,(1 + tc_1 \Delta T + tc_2 \Delta T^2)
+   R = (R_m - r_{step,m}\,l)\,(1 + tc_1 \Delta T + tc_2 \Delta T^2), \qquad
+   m = 2 b_4 + b_3, \qquad l = 4 b_2 + 2 b_1 + b_0
+
+.. math::
+
+   R_0 = r_{top}, \qquad R_m = R_{m-1} - 7\,r_{step,m-1} - r_{carry,m}
+
+Every step and carry is removed resistance and is at least zero, so the model's current rises with the code, as the IP's does.
 
 The model solves the loop by 40 fixed-point steps :math:`I \leftarrow V_{GS}(I)/R` from 20 uA. Each step shrinks the error by :math:`1/(g_m R)`, about a tenth here. Each output then carries
 
@@ -42,7 +49,7 @@ with the supply factor
 
 The supply rejection of the loop moves with its current and temperature, so the slope has a term in each.
 
-Each trim pin and the enable pin are read at half the supply, through :math:`b(v) = \tfrac12 (1 + \tanh((v - V_{DD}/2)/v_{logic}))`, and the code is :math:`\sum_k 2^k b(V_{trim,k})`. The state :math:`s` follows
+Each trim pin and the enable pin are read at half the supply, through :math:`b(v) = \tfrac12 (1 + \tanh((v - V_{DD}/2)/v_{logic}))`, and with :math:`b_k = b(V_{trim,k})` the ladder takes the four quarters with the weights :math:`(1 - b_3)(1 - b_4)`, :math:`b_3 (1 - b_4)`, :math:`(1 - b_3)\, b_4` and :math:`b_3 b_4`, so the resistance moves smoothly from code to code. The state :math:`s` follows
 
 .. math::
 
@@ -61,9 +68,9 @@ The model bench (benches/model/model_bench.py, the model bench of signoff/cobble
    * - Parameters
      - Block run
      - Fit
-   * - r_top, r_step, tc1, tc2
+   * - r_top, r_step0 to r_step3, r_carry1 to r_carry3, tc1, tc2
      - loop resistance vr / I_L at the 32 codes at 27 C and 1.2 V, and at codes 0, 10, 16, 21 and 31 at 0, 55 and 110 C
-     - least squares on the log of the resistance
+     - least squares on the log of the resistance with the steps and carries bounded at zero, started from a straight line through each quarter at 27 C
    * - beta0, mu_exp, vth0, kvt, nslope
      - vr against I_L at the same points
      - least squares on the gate voltage

@@ -4,7 +4,9 @@ The equations are the model's own, term for term:
 
     V_GS(I, T) = V_th + 2 n U_T ln(exp(sqrt(I / I_S)) - 1)          replica device, EKV
     I_S = 2 n beta U_T^2,  beta = beta0 (T / T0)^-mu_exp,  V_th = vth0 - kvt (T - T0)
-    R(code, T) = (r_top - r_step code)(1 + tc1 dT + tc2 dT^2)        fixed resistor and ladder
+    R(code, T) = (R_m - r_step_m l)(1 + tc1 dT + tc2 dT^2)            fixed resistor and ladder
+    R_0 = r_top,  R_m = R_(m-1) - 7 r_step_(m-1) - r_carry_m             first code of each quarter
+    m = 2 b4 + b3,  l = 4 b2 + 2 b1 + b0                               quarter and fine code
     I_L = V_GS(I_L, T) / R(code, T)                                  the loop
     I_k = gain I_L S (1 + gout (V_k - vref)) (1 - exp(-V_k / vknee))
     S = 1 + (ksup + ksup_i x + ksup_t dT) dV + ksup2 dV^2,  dV = V_DD - vsup0,  x = gain I_L / iref - 1
@@ -21,6 +23,10 @@ K_OVER_Q = 1.380649e-23 / 1.602176634e-19
 KELVIN = 273.15
 TNOM = 27.0
 LOOP_STEPS = 40
+QUARTERS = 4
+STEPS = [f"r_step{m}" for m in range(QUARTERS)]
+CARRIES = [f"r_carry{m}" for m in range(1, QUARTERS)]
+LADDER = ["r_top"] + STEPS + CARRIES
 
 
 def thermal_voltage(temp_c):
@@ -39,9 +45,26 @@ def device_vgs(current, temp_c, p):
     return vth + 2 * p["nslope"] * ut * np.log(np.expm1(np.sqrt(current / i_s)))
 
 
+def ladder_position(code):
+    """Quarter m (trim4 and trim3) and fine code l (trim2 to trim0) of whole codes."""
+    code = np.rint(np.asarray(code, dtype=float)).astype(int)
+    return (code >> 3) & 3, code & 7
+
+
+def quarter_starts(p):
+    """Resistance at the first code of each quarter, from the steps and carries removed before it."""
+    starts = [p["r_top"]]
+    for m in range(1, QUARTERS):
+        starts.append(starts[-1] - 7 * p[f"r_step{m - 1}"] - p[f"r_carry{m}"])
+    return np.array(starts)
+
+
 def resistance(code, temp_c, p):
+    quarter, fine = ladder_position(code)
+    top = quarter_starts(p)[quarter]
+    step = np.array([p[name] for name in STEPS])[quarter]
     dt = np.asarray(temp_c, dtype=float) - TNOM
-    return (p["r_top"] - p["r_step"] * np.asarray(code, dtype=float)) * (1 + p["tc1"] * dt + p["tc2"] * dt**2)
+    return (top - step * fine) * (1 + p["tc1"] * dt + p["tc2"] * dt**2)
 
 
 def loop_current(code, temp_c, p, start=20e-6):
@@ -63,24 +86,51 @@ def _finite(name, *arrays):
 
 
 def fit_resistor(code, temp_c, r):
-    """r_top, r_step, tc1 and tc2 from the loop resistance at several codes and temperatures."""
+    """r_top, the steps and carries of the quarters, tc1 and tc2 from the loop resistance.
+
+    Every step and carry is a resistance that a higher code removes, so the fit keeps them at zero
+    or above: a ladder whose current falls somewhere with a higher code does not fit.
+    """
     code, temp_c, r = (np.asarray(a, dtype=float) for a in (code, temp_c, r))
     _finite("resistor fit", code, temp_c, r)
+    if code.shape != temp_c.shape or code.shape != r.shape:
+        raise MeasureError("resistor fit: codes, temperatures and resistances differ in length")
     if np.any(r <= 0):
         raise MeasureError("resistor fit: a resistance is not positive")
-    if len(np.unique(code)) < 2 or len(np.unique(temp_c)) < 3:
-        raise MeasureError("resistor fit: needs at least two codes and three temperatures")
-    dt = temp_c - TNOM
-    # r = a + b code + a tc1 dt + ..., solved in the product form by least squares on log r
+    if np.any((code != np.rint(code)) | (code < 0) | (code > 31)):
+        raise MeasureError("resistor fit: a code is not a whole number from 0 to 31")
+    if len(np.unique(temp_c)) < 3:
+        raise MeasureError("resistor fit: needs at least three temperatures")
+
+    # linear start at the temperature nearest tnom, one line per quarter
+    nearest = temp_c[np.argmin(np.abs(temp_c - TNOM))]
+    quarter, fine = ladder_position(code[temp_c == nearest])
+    for m in range(QUARTERS):
+        found = len(np.unique(fine[quarter == m]))
+        if found < 2:
+            raise MeasureError(f"resistor fit: quarter {m} needs two codes at {nearest:g} C, found {found}")
+    inside = np.stack([quarter == m for m in range(QUARTERS)], axis=1).astype(float)
+    columns = np.hstack([inside, -inside * fine[:, None]])
+    line, *_ = np.linalg.lstsq(columns, r[temp_c == nearest], rcond=None)
+    starts, steps = line[:QUARTERS], line[QUARTERS:]
+    carries = starts[:-1] - 7 * steps[:-1] - starts[1:]
+    # least_squares starts inside its bounds, so a step or carry below zero starts just above it
+    above = 1e-6 * abs(starts[0])
+    start = np.concatenate([[starts[0]], np.maximum(steps, above), np.maximum(carries, above), [1e-4, 0.0]])
+
+    def params(x):
+        return dict(zip(LADDER, x[:-2]), tc1=x[-2], tc2=x[-1])
+
     def residual(x):
-        return np.log(resistance(code, temp_c, dict(r_top=x[0], r_step=x[1], tc1=x[2], tc2=x[3])) / r)
-    slope, intercept = np.polyfit(code[dt == dt[np.argmin(abs(dt))]], r[dt == dt[np.argmin(abs(dt))]], 1)
-    start = [intercept, -slope, 1e-4, 0.0]
-    fit = least_squares(residual, start, x_scale=[intercept, abs(slope) + 1, 1e-4, 1e-6], method="lm")
+        return np.log(resistance(code, temp_c, params(x)) / r)
+
+    lower = [0.0] * len(LADDER) + [-np.inf, -np.inf]
+    scale = np.concatenate([[abs(starts[0])], np.abs(start[1:-2]) + 1, [1e-4, 1e-6]])
+    fit = least_squares(residual, start, bounds=(lower, np.inf), x_scale=scale, method="trf",
+                        xtol=1e-12, ftol=1e-12, gtol=1e-12)
     if not fit.success:
         raise MeasureError(f"resistor fit did not converge: {fit.message}")
-    p = dict(r_top=fit.x[0], r_step=fit.x[1], tc1=fit.x[2], tc2=fit.x[3])
-    return p, float(np.max(np.abs(np.expm1(residual(fit.x)))) * 100)
+    return params(fit.x), float(np.max(np.abs(np.expm1(residual(fit.x)))) * 100)
 
 
 def fit_device(current, temp_c, vgs, nslope=None):

@@ -6,7 +6,10 @@
 //   device:  I = I_S ln^2(1 + exp((V_GS - V_th) / (2 n U_T))), the EKV interpolation, so
 //            V_GS = V_th + 2 n U_T ln(exp(sqrt(I / I_S)) - 1)
 //            I_S = 2 n beta U_T^2, beta = beta0 (T / T0)^-mu_exp, V_th = vth0 - kvt (T - T0)
-//   ladder:  R = (r_top - r_step code)(1 + tc1 dT + tc2 dT^2), a higher code gives more current
+//   ladder:  R = (R_m - r_step<m> l)(1 + tc1 dT + tc2 dT^2), quarter m = 2 b4 + b3 and fine code
+//            l = 4 b2 + 2 b1 + b0, with R_0 = r_top and R_m = R_(m-1) - 7 r_step<m-1> - r_carry<m>,
+//            the quarters weighted by (1 - b3)(1 - b4), b3 (1 - b4), (1 - b3) b4 and b3 b4; every
+//            step and carry is removed, so a higher code gives more current
 //   output:  I_k = gain I_L S (1 + gout (V_k - vref)) (1 - exp(-V_k / vknee)) s
 //   supply:  S = 1 + (ksup + ksup_i x + ksup_t dT) dV + ksup2 dV^2, with dV = V_DD - vsup0 and
 //            x = gain I_L / iref - 1, since the loop's supply rejection moves with its current
@@ -30,8 +33,14 @@ module cobble_bias(vdd, vss, en, trim0, trim1, trim2, trim3, trim4, iout0, iout1
     parameter real kvt = 0.8e-3 from [0:0.01];      // threshold fall per kelvin, V/K
     parameter real nslope = 1.3 from [1:3];         // subthreshold slope factor
     // fixed resistor and trim ladder
-    parameter real r_top = 30e3 from (0:inf);       // loop resistance at code 0 and tnom, Ohm
-    parameter real r_step = 300 from [0:inf);       // resistance removed per code step, Ohm
+    parameter real r_top = 54.5e3 from (0:inf);     // loop resistance at code 0 and tnom, Ohm
+    parameter real r_step0 = 760 from [0:inf);      // resistance removed per code in quarter 0, Ohm
+    parameter real r_step1 = 470 from [0:inf);      // the same in quarter 1, Ohm
+    parameter real r_step2 = 430 from [0:inf);      // the same in quarter 2, Ohm
+    parameter real r_step3 = 560 from [0:inf);      // the same in quarter 3, Ohm
+    parameter real r_carry1 = 760 from [0:inf);     // resistance removed from code 7 to code 8, Ohm
+    parameter real r_carry2 = 550 from [0:inf);     // the same from code 15 to code 16, Ohm
+    parameter real r_carry3 = 620 from [0:inf);     // the same from code 23 to code 24, Ohm
     parameter real tc1 = 170e-6;                    // first-order resistance coefficient, 1/K
     parameter real tc2 = 0.4e-6;                    // second-order resistance coefficient, 1/K^2
     parameter real tnom = 27;                       // temperature of the fit, C
@@ -54,7 +63,8 @@ module cobble_bias(vdd, vss, en, trim0, trim1, trim2, trim3, trim4, iout0, iout1
     parameter real iq_on = 35e-6 from [0:inf);      // supply current enabled, outputs excluded, A
     parameter real iq_off = 100e-9 from [0:inf);    // supply current in power-down, A
 
-    real tk, tk0, dt, ut, beta, is_dev, vth, code, rloop, iloop, vgs, on, tau, vhalf;
+    real tk, tk0, dt, ut, beta, is_dev, vth, fine, b3, b4, start1, start2, start3, rloop, iloop, vgs;
+    real on, tau, vhalf;
     real iout, dv, x, supply, v0, v1, v2, v3;
     integer step;
 
@@ -81,10 +91,20 @@ module cobble_bias(vdd, vss, en, trim0, trim1, trim2, trim3, trim4, iout0, iout1
 
         // trim pins read at half the supply, bit 0 the least significant
         vhalf = V(vdd, vss) / 2;
-        code = bit(V(trim0, vss), vhalf, vlogic) + 2 * bit(V(trim1, vss), vhalf, vlogic)
-             + 4 * bit(V(trim2, vss), vhalf, vlogic) + 8 * bit(V(trim3, vss), vhalf, vlogic)
-             + 16 * bit(V(trim4, vss), vhalf, vlogic);
-        rloop = (r_top - r_step * code) * (1 + tc1 * dt + tc2 * dt * dt);
+        fine = bit(V(trim0, vss), vhalf, vlogic) + 2 * bit(V(trim1, vss), vhalf, vlogic)
+             + 4 * bit(V(trim2, vss), vhalf, vlogic);
+        b3 = bit(V(trim3, vss), vhalf, vlogic);
+        b4 = bit(V(trim4, vss), vhalf, vlogic);
+
+        // quarter of the ladder picked by trim4 and trim3
+        start1 = r_top - 7 * r_step0 - r_carry1;
+        start2 = start1 - 7 * r_step1 - r_carry2;
+        start3 = start2 - 7 * r_step2 - r_carry3;
+        rloop = (1 - b3) * (1 - b4) * (r_top - r_step0 * fine)
+              + b3 * (1 - b4) * (start1 - r_step1 * fine)
+              + (1 - b3) * b4 * (start2 - r_step2 * fine)
+              + b3 * b4 * (start3 - r_step3 * fine);
+        rloop = rloop * (1 + tc1 * dt + tc2 * dt * dt);
 
         // I = V_GS(I) / R: each step shrinks the error by 1 / (g_m R), about a tenth
         iloop = 20e-6;

@@ -1,9 +1,11 @@
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from measure import model_fit
 from measure.table import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -43,6 +45,16 @@ def test_trim_code_follows_the_search_of_the_other_benches():
     assert bench.trim_code(means) == 23
     with pytest.raises(MeasureError, match="32 finite"):
         bench.trim_code(means[:31])
+
+
+def test_model_card_carries_the_ladder_under_the_model_names():
+    ladder = dict(zip(model_fit.LADDER, [54.5e3, 760.0, 470.0, 430.0, 560.0, 760.0, 550.0, 620.0]))
+    deck = bench.model_deck(dict(ladder, tc1=170e-6), {"chosen": 17})
+    card = next(line for line in deck.splitlines() if line.startswith(".model cbm cobble_bias "))
+    values = dict(item.split("=") for item in card.split()[3:])
+    assert {name: float(value) for name, value in values.items()} == dict(ladder, tc1=170e-6)
+    source = (ROOT / "model" / "cobble_bias.va").read_text()
+    assert set(model_fit.LADDER) <= set(re.findall(r"^\s*parameter real (\w+)", source, flags=re.MULTILINE))
 
 
 def write_runs(folder, apart=0.0, drop=None):

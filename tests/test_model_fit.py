@@ -5,7 +5,9 @@ from measure import model_fit
 from measure.table import MeasureError
 
 DEVICE = dict(beta0=3.0e-4, mu_exp=1.6, vth0=0.30, kvt=0.9e-3, nslope=1.35)
-LADDER = dict(r_top=57e3, r_step=730.0, tc1=170e-6, tc2=0.4e-6)
+# a quarter ladder that no single step fits, its quarters starting at 57.0, 50.9, 46.2 and 41.3 kOhm
+LADDER = dict(r_top=57.0e3, r_step0=780.0, r_step1=470.0, r_step2=520.0, r_step3=850.0,
+              r_carry1=640.0, r_carry2=1410.0, r_carry3=1260.0, tc1=170e-6, tc2=0.4e-6)
 
 
 def grid():
@@ -35,24 +37,94 @@ def test_device_vgs_rises_with_current_and_falls_with_a_lower_threshold():
     assert model_fit.device_vgs(20e-6, 27.0, shifted) == pytest.approx(high - 0.05, abs=1e-9)
 
 
-def test_resistor_fit_recovers_a_known_ladder():
-    codes = np.tile(np.arange(0, 32, 3), 4)
-    temps = np.repeat([0.0, 27.0, 55.0, 110.0], len(np.arange(0, 32, 3)))
+def bench_points():
+    # every code at 27 C, and the bench's sweep codes at 0, 55 and 110 C
+    codes = np.concatenate([np.arange(32), np.tile([0, 10, 16, 21, 31], 3)])
+    temps = np.concatenate([np.full(32, 27.0), np.repeat([0.0, 55.0, 110.0], 5)])
+    return codes, temps
+
+
+def swap_bits(codes, a, b):
+    codes = np.asarray(codes)
+    bit_a, bit_b = (codes >> a) & 1, (codes >> b) & 1
+    return codes & ~((1 << a) | (1 << b)) | bit_a << b | bit_b << a
+
+
+def test_resistance_takes_each_quarter_from_trim4_and_trim3():
+    r = model_fit.resistance([0, 7, 8, 13, 16, 21, 24, 31], 27.0, LADDER)
+    expected = [57.0e3, 57.0e3 - 7 * 780, 50.9e3, 50.9e3 - 5 * 470, 46.2e3, 46.2e3 - 5 * 520,
+                41.3e3, 41.3e3 - 7 * 850]
+    assert r == pytest.approx(expected, rel=1e-12)
+    hot = model_fit.resistance(21, 110.0, LADDER)
+    assert hot == pytest.approx((46.2e3 - 5 * 520) * (1 + 170e-6 * 83 + 0.4e-6 * 83**2), rel=1e-12)
+
+
+def test_resistor_fit_recovers_a_quarter_ladder():
+    codes, temps = bench_points()
     r = model_fit.resistance(codes, temps, LADDER)
     p, worst_pct = model_fit.fit_resistor(codes, temps, r)
     assert worst_pct < 1e-6
+    assert set(p) == set(LADDER)
     for name, value in LADDER.items():
-        assert p[name] == pytest.approx(value, rel=1e-3, abs=1e-9)
+        assert p[name] == pytest.approx(value, rel=1e-4), name
 
 
-def test_resistor_fit_of_exchanged_bits_leaves_a_large_residue():
-    # bits 3 and 4 of the code exchanged, as a ladder wired wrongly would give
-    codes = np.tile(np.arange(32), 3)
-    temps = np.repeat([0.0, 27.0, 110.0], 32)
-    swapped = (codes & 7) | ((codes >> 3) & 1) << 4 | ((codes >> 4) & 1) << 3
-    r = model_fit.resistance(swapped, temps, LADDER)
+def test_resistor_fit_of_the_series_ladder_is_exact():
+    # a plain series ladder is the quarter ladder whose carries equal its one step
+    codes, temps = bench_points()
+    dt = temps - 27.0
+    r = (57e3 - 730.0 * codes) * (1 + 170e-6 * dt + 0.4e-6 * dt**2)
+    p, worst_pct = model_fit.fit_resistor(codes, temps, r)
+    assert worst_pct < 1e-6
+    assert p["r_top"] == pytest.approx(57e3, rel=1e-6)
+    for name in model_fit.STEPS + model_fit.CARRIES:
+        assert p[name] == pytest.approx(730.0, rel=1e-6), name
+
+
+def test_resistor_fit_of_exchanged_quarter_bits_leaves_a_large_residue():
+    # trim3 and trim4 exchanged: codes 8 to 15 then take quarter 2 and codes 16 to 23 quarter 1, so the
+    # current falls from code 15 to code 16, which no ladder of removed resistances can follow
+    codes, temps = bench_points()
+    r = model_fit.resistance(swap_bits(codes, 3, 4), temps, LADDER)
+    p, worst_pct = model_fit.fit_resistor(codes, temps, r)
+    assert worst_pct > 3
+    assert min(p[name] for name in model_fit.STEPS + model_fit.CARRIES) >= 0
+
+
+def test_resistor_fit_of_exchanged_fine_and_quarter_bits_leaves_a_large_residue():
+    # bits 2 and 3 exchanged, as a ladder wired wrongly would give
+    codes, temps = bench_points()
+    r = model_fit.resistance(swap_bits(codes, 2, 3), temps, LADDER)
     _, worst_pct = model_fit.fit_resistor(codes, temps, r)
-    assert worst_pct > 5
+    assert worst_pct > 3
+
+
+def test_resistor_fit_needs_two_codes_in_every_quarter():
+    codes, temps = bench_points()
+    keep = ~((temps == 27.0) & (codes > 8) & (codes < 16))
+    r = model_fit.resistance(codes, temps, LADDER)
+    with pytest.raises(MeasureError, match="quarter 1 needs two codes at 27 C, found 1"):
+        model_fit.fit_resistor(codes[keep], temps[keep], r[keep])
+
+
+def test_resistor_fit_rejects_missing_or_garbled_points():
+    codes, temps = bench_points()
+    r = model_fit.resistance(codes, temps, LADDER)
+    with pytest.raises(MeasureError, match="no data"):
+        model_fit.fit_resistor([], [], [])
+    with pytest.raises(MeasureError, match="three temperatures"):
+        model_fit.fit_resistor(codes[temps < 30], temps[temps < 30], r[temps < 30])
+    bad = r.copy()
+    bad[5] = np.inf
+    with pytest.raises(MeasureError, match="nan or inf"):
+        model_fit.fit_resistor(codes, temps, bad)
+    bad[5] = -1.0
+    with pytest.raises(MeasureError, match="not positive"):
+        model_fit.fit_resistor(codes, temps, bad)
+    with pytest.raises(MeasureError, match="whole number"):
+        model_fit.fit_resistor(codes + 0.5, temps, r)
+    with pytest.raises(MeasureError, match="differ in length"):
+        model_fit.fit_resistor(codes, temps, r[:-1])
 
 
 def test_loop_current_solves_the_loop_and_rises_with_the_code():
@@ -67,7 +139,7 @@ def test_loop_current_solves_the_loop_and_rises_with_the_code():
 def test_loop_current_follows_the_resistor():
     # twice the resistance gives less than half the current, since V_GS falls with the current
     p = dict(DEVICE, **LADDER)
-    half = dict(p, r_top=p["r_top"] * 2, r_step=p["r_step"] * 2)
+    half = dict(p, **{name: p[name] * 2 for name in model_fit.LADDER})
     ratio = model_fit.loop_current(10, 27.0, p) / model_fit.loop_current(10, 27.0, half)
     assert 2.0 < ratio < 4.0
 

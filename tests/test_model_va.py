@@ -11,9 +11,10 @@ import pytest
 from measure import model_fit
 
 ROOT = Path(__file__).resolve().parents[1]
-PARAMS = dict(beta0=3.0e-4, mu_exp=1.6, vth0=0.30, kvt=0.9e-3, nslope=1.35, r_top=57e3, r_step=730.0,
-              tc1=170e-6, tc2=0.4e-6, gain=2.0, ksup=0.015, gout=0.02, vknee=0.08, tau_on=0.2e-6,
-              tau_off=10e-9, iq_on=35e-6, iq_off=100e-9)
+PARAMS = dict(beta0=3.0e-4, mu_exp=1.6, vth0=0.30, kvt=0.9e-3, nslope=1.35, r_top=57.0e3, r_step0=780.0,
+              r_step1=470.0, r_step2=520.0, r_step3=850.0, r_carry1=640.0, r_carry2=1410.0, r_carry3=1260.0,
+              tc1=170e-6, tc2=0.4e-6, gain=2.0, ksup=0.015, gout=0.02,
+              vknee=0.08, tau_on=0.2e-6, tau_off=10e-9, iq_on=35e-6, iq_off=100e-9)
 
 
 @pytest.fixture(scope="module")
@@ -57,7 +58,7 @@ def simulate(folder, osdi, code, vdd, en, vout, analysis, params=PARAMS):
     return np.loadtxt(folder / "out.txt", ndmin=2)
 
 
-@pytest.mark.parametrize("code", [0, 17, 31])
+@pytest.mark.parametrize("code", [0, 7, 10, 17, 26, 31])
 def test_outputs_follow_the_loop_equation_over_temperature(tmp_path, osdi, code):
     data = simulate(tmp_path, osdi, code, 1.2, "dc 1.2", 0.675, "dc temp 0 110 10")
     temps = data[:, 0]

@@ -8,5 +8,8 @@
 * timer latches and the headroom detector at their enabled state, since a ramp with a keeper defeats gmin and source stepping
 .nodeset v(xdut.xpd.ramp_pulse)={vdd} v(xdut.xpd.pulse_armed)=0 v(xdut.xpd.pulse_n)={vdd} v(xdut.xpd.pulse)=0
 .nodeset v(xdut.xpd.headroom)={vdd} v(xdut.xpd.brownout)=0 v(xdut.xpd.hold_n)={vdd}
+* the ladder's group nodes between vss and vrb: from 0 V Newton drove its strips past the rppd model's range
+* after a code change, and most runs fell back to a transient operating point
+.nodeset v(xdut.vrb)=0.1 v(xdut.xtrim.q4)=0.07 v(xdut.xtrim.q3)=0.05 v(xdut.xtrim.q2)=0.03 v(xdut.xtrim.q1)=0.01
 * outputs on the next-stage mirrors
 .nodeset v(out0)=0.78 v(out1)=0.78 v(out2)=0.78 v(out3)=0.78

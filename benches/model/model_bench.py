@@ -115,10 +115,11 @@ def frame(title, meter, points):
     ])
 
 
-# dc steps that flip the ladder's gate logic need more than the default 50 iterations at ss_bcs_cold
+# dc steps that flip the ladder's gate logic need more than the default 50 iterations at ss_bcs_cold,
+# and with the quarter ladder more than 200 at code 31
 CONTROL_HEAD = """.control
 set num_threads=1
-option method=gear reltol=1e-4 chgtol=1e-16 trtol=1 itl2=200
+option method=gear reltol=1e-4 chgtol=1e-16 trtol=1 itl2=1000
 set wr_singlescale
 set wr_vecnames
 """
@@ -432,8 +433,10 @@ def main():
     figures.append(("code_direction", int(rising)))
     figures += [(name, value) for name, value in quality.items()]
     figures += [("tau_on_us", params["tau_on"] * 1e6), ("tau_off_ns", params["tau_off"] * 1e9),
-                ("gain", params["gain"]), ("r_top_kohm", params["r_top"] / 1e3),
-                ("r_step_ohm", params["r_step"]), ("vth0_v", params["vth0"]), ("kvt_mv_per_k", params["kvt"] * 1e3),
+                ("gain", params["gain"])]
+    figures.append(("r_top_kohm", params["r_top"] / 1e3))
+    figures += [(f"{name}_ohm", params[name]) for name in model_fit.STEPS + model_fit.CARRIES]
+    figures += [("vth0_v", params["vth0"]), ("kvt_mv_per_k", params["kvt"] * 1e3),
                 ("mu_exp", params["mu_exp"]), ("nslope", params["nslope"]), ("ksup_pct_per_v", params["ksup"] * 100),
                 ("ksup2_pct_per_v2", params["ksup2"] * 100),
                 ("vknee_mv", params["vknee"] * 1e3)]

@@ -62,39 +62,7 @@ Trim range ran out at ff with wcs passives
 
 With 2.1 um ladder strips and 18.3 um fixed strips a die at ff with wcs resistors landed on code 31 and one at ss with bcs resistors on code 3, and the typical die sat on code 18. The fixed strips are now 16.65 um and the ladder strips 2.6 um. A shorter ladder strip (2.4 um, 17.05 um fixed) put ss/bcs on code 3 and failed the bound below. The ladder switches are now sized for their own segments (72, 36, 18, 9 and 4.5 um), so every switch adds the same share of its segment. They were later made six times wider (see Trim switches tilted the temperature coefficient).
 
-The table comes from make trim-range (bench trim_range, all 32 codes at 27 C and 1.2 V with the outputs held at 0.675 V, extracted core, ladder on its schematic), run after the trim switches were widened six times. It was run again after the sources, the op-amp's output stage and the compensation changed (Loop out of regulation at code 31), and every code and step came out the same to 0.01%. The chosen codes run from 5 to 27. Three sigma of the untrimmed local spread (3.3%) moves a die by at most 1.8 codes at the low end and 1.2 codes at the high end, so every die lands on codes 3 to 29.
-
-.. list-table::
-   :header-rows: 1
-
-   * - MOS corner
-     - typ passives
-     - bcs passives
-     - wcs passives
-   * - tt
-     - 17 (2.34%)
-     - 11 (2.14%)
-     - 23 (2.58%)
-   * - ss
-     - 12 (2.11%)
-     - 5 (1.91%)
-     - 18 (2.31%)
-   * - ff
-     - 22 (2.64%)
-     - 16 (2.38%)
-     - 27 (2.86%)
-   * - sf
-     - 15 (2.22%)
-     - 8 (2.02%)
-     - 20 (2.42%)
-   * - fs
-     - 20 (2.50%)
-     - 14 (2.28%)
-     - 25 (2.72%)
-
-Each cell gives the chosen code and, in parentheses, the step at that code. The typical die covers 14.1 to 28.7 uA from code 0 to code 31, and the largest step of any sweep is 3.19% (ff/bcs, outside the used range).
-
-Trim budget, worst output: step residue 1.4% (half of 2.86% at ff/wcs, 1.17% on the typical die), drift over 0 to 110 C 0.4% (38.5 ppm/C, the worst box coefficient of the sign-off run), half the supply span 0.1%, compliance 0.1% and 3 sigma of an output against the mean of four 1.1% (from the pair sigma of 0.63% in the match bench). That is 3.1% against the 5% row.
+That series ladder was replaced by the quarter ladder, whose trim range, steps and budget are under Trim steps above 1.6%.
 
 Loop margin at ss with bcs passives
 -----------------------------------
@@ -305,10 +273,72 @@ The 200-sample mismatch run (signoff sim signoff/cobble_bias.toml match --sample
 
 On 8 cores the whole sign-off of cobble_bias now takes about 6 minutes (spec stage 273 to 308 s, faults 56 to 81 s), where it took 29.4 minutes before. The trimmed bench went from about 28 s to 1 to 4 s a run, the model bench from 250 to 330 s to 13 to 81 s a corner, and the fault trim_bits_exchanged, which reruns the model bench at every corner, from 488 s to under 90 s. Nothing was dropped: every corner, sample, case and row runs as before, and the wake bench has three cases more.
 
+Trim steps above 1.6%
+---------------------
+
+The specification asks for trim steps of 1.6%, and its budget after trim counts on a residue of half a step. The series ladder (31 equal strips below the core's eight fixed strips) removed the same resistance at every code over a current range of 2.03, so its steps ran from 1.73 to 3.19% and the step beside the chosen code from 1.91% (ss_bcs_cold, code 5) to 2.86% (ff_wcs_hot_low, code 27) in the function bench at the five corners. No row compared it with 1.6%. The project row trim_step_pct now does, at every corner.
+
+Steps of 1.6% at every code cannot cover the range: 31 steps of 1.6% give a factor of 1.64, short of the 1.25 / 0.75 = 1.67 that +-25% needs, and at one code the ss_bcs_cold and ff_wcs_hot_low dies differ by a factor of 1.655. The ladder is therefore finer in the middle, where the tt, slow_cold and fast_hot dies land, and coarser at its ends. It is built in quarters. trim4 and trim3 pick one of four groups of strips and short the other three, and trim2 to trim0 short 4, 2 and 1 unit strips of the picked group, so each quarter has a step of its own and each group's fixed part sets the carry into its quarter. The strips were sized by a linear program on the loop's measured current against resistance (the model bench's block runs at the five corners), with the steps of codes 8 to 23 at most 1.50% and the least range at the floor, and then set against the ladder's block bench (make blocks) to within 2 Ohm.
+
+Trials for the two end corners, function bench at the five corners:
+
+#. Steps of at most 1.50% in the two middle quarters and a range of 1.69 at slow_cold: 1.97% at ss_bcs_cold and 2.16% at ff_wcs_hot_low, 1.33 to 1.52% at tt, slow_cold and fast_hot.
+#. The same with the range at the floor, code 31 over code 0 at 1.671 at slow_cold: 1.91% and 2.09%. This one is kept.
+#. Steps of at most 1.55% at codes 0 to 2 and 28 to 30 as well: 1.48% and 1.51%, so every corner met the row, but a quarter's steps are all alike, and the range then has to come from the carries from code 7 to 8 and 23 to 24, 5.7 to 5.9%. make trim-range put four of the fifteen crossings on them (tt_bcs, tt_wcs, ss_typ and ff_typ). Not kept.
+
+With steps of at most 1.6% beside codes 1 and 30, where the end dies land, the 28 steps between them must still make up the factor of 1.655, 1.8% on average, so the end corners meet the row only with coarse steps where other dies land. trim_step_pct stays on signoff/pending for ss_bcs_cold and ff_wcs_hot_low.
+
+The faults met on the way, each with its cause and fix:
+
+- With 160 um fine switches the steps within a quarter were uneven by up to 4%. A closed switch leaks a few nA from its gate, and in the shorted groups above the picked one that current runs down through the whole picked group. The fine switches are 40, 20 and 10 um, group 0 (the largest) sits at the top, and each group's fine strips lie below its fixed part. The steps within a quarter now agree to 0.5%. The first reading, that rppd moves with its voltage to the body, was wrong: the model changes by 5 mOhm in 445 Ohm over 4 V.
+- A decoder of AND-OR-invert gates, which opened every group in power-down, sent 72 of the first 87 runs of the sign-off to ngspice's transient operating point, and a decoder of NAND gates all 35 runs of the function and trimmed benches at the five corners. The groups are now nested in halves: trim4 and its complement short a half, trim3 and its complement a group within each half, straight from the gated bits as in the series ladder. Newton still drove the strips past the rppd model's range after a code change, so the benches give vrb and the group nodes a nodeset between 0.1 and 0.01 V. The model bench's dc walk needed more than 200 iterations a point at ss_bcs_cold, code 31, and now allows 1000.
+- With 50 um thin-oxide group switches, two of which sit open across the picked group at up to 0.17 V, the ladder lost 200 Ohm from 0 to 110 C at ff (code 1) and 34 Ohm at code 14, where the series ladder gained 38 Ohm, and the box coefficient at fast_hot was 57.5 ppm/C. The group and half switches are now thick-oxide (sg13_hv, 300 um).
+- The box coefficient at ff_wcs_hot_low went from 29 to between 52 and 59 ppm/C in the first cuts. The narrower range puts 2.4 kOhm of top strips above the groups at every code, and at the top codes that part gained about 17 Ohm over 0 to 110 C, where the series ladder's thin-oxide switches leaked about as much as its strips gained. The ladder's strips are 2.6 um long, as before, so their heads (-950 ppm/K) keep the same share. The top strips are 1.0 um (about -70 ppm/K) and group 0's fixed strips 3.9 um (about +95 ppm/K), since the dies at the top codes (ff, wcs passives) need a smaller resistor coefficient and those in quarter 0 (ss, bcs passives) a larger one. Top strips of 1.3 um with 2.6 um strips in group 0 gave 47 ppm/C at ss_bcs_cold and 41 at ff_wcs_hot_low.
+- The box coefficient also follows the trim residue, by about 9 ppm/C per 1% of current, because the replica's gate voltage rises with temperature faster at a higher current (142 ppm/K at 10 uA, zero at 8.4 uA at tt, from make ztc). The tt die now trims 0.6% above 20 uA where the series ladder left it 0.6% below, and its coefficient went from 14.6 to 29.7 ppm/C.
+- With the group switches closed above group 0, the 100 mV supply steps at ss_bcs_cold reached 4.31% and the full-range steps 8.64%. The gates of closed switches follow the stepped supply, and each thick-oxide switch couples about 0.6 pF into nodes 17 kOhm above vss. With group 0 at the top they lie below it, and the figures are 2.54% and 4.84% (2.49% and 4.75% with the series ladder).
+
+The figures of the ladder as built, from the sign-off run of this change (signoff run signoff/cobble_bias.toml, extracted core, other cells on their schematics): the step beside the chosen code is 1.45% at tt (code 16), 1.34% at slow_cold (code 17), 1.50% at fast_hot (code 14), 1.91% at ss_bcs_cold (code 1) and 2.10% at ff_wcs_hot_low (code 30). The box coefficient is 41.6 ppm/C at worst (ff_wcs_hot_low, 1.08 V, outputs at 0.55 V) against 36.1 ppm/C with the series ladder, and the model differs from the transistors by 1.10% at worst (ss_bcs_cold). The planted fault trim_bits_exchanged now moves the model's figure to 1.67 to 2.50% (2.50% at tt), against 10.9 to 18.7% with the series ladder, because the quarter model follows a ladder with two quarters exchanged more closely than a straight line did. 49 of 255 plain-deck runs have at least one operating point from the transient fallback (47 with the series ladder, run the same way). The spec stage of that run took 617 s and the faults stage 54 s on 8 cores.
+
+The waveforms of the quarter ladder were read at two corners, from decks of the sign-off run's folders with the ladder's nodes saved. In the settled power-down case of the wake bench at ff_wcs_hot_low the gate lines of the ladder settle about 80 ns after the buffered enable, and the group nodes glitch by +75 and -40 mV for about 30 ns, inside the one-shot pulse of 0.28 to 0.45 us, before the loop takes over. In the 100 mV steps at ss_bcs_cold vrb moves by about 4 mV and the outputs by about 0.45 uA on each edge. The dips were not read again on the quarter ladder.
+
+The table comes from make trim-range (bench trim_range, all 32 codes at 27 C and 1.2 V with the outputs held at 0.675 V, extracted core, ladder on its schematic) on the ladder as built. Each cell gives the chosen code and, in parentheses, the larger step beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - MOS corner
+     - typ passives
+     - bcs passives
+     - wcs passives
+   * - tt
+     - 16 (1.45%)
+     - 6 (2.11%)
+     - 24 (2.02%)
+   * - ss
+     - 8 (2.05%)
+     - 1 (1.91%)
+     - 17 (1.34%)
+   * - ff
+     - 24 (2.15%)
+     - 14 (1.50%)
+     - 30 (2.10%)
+   * - sf
+     - 12 (1.41%)
+     - 4 (2.02%)
+     - 21 (1.41%)
+   * - fs
+     - 20 (1.43%)
+     - 10 (1.42%)
+     - 27 (1.98%)
+
+The typical die covers 15.34 to 25.98 uA from code 0 to code 31 (a factor of 1.694), and the least range of the fifteen is 1.669 (ss/wcs). Every step of every sweep is 2.21% or less (ff/bcs). The dies between the middle quarters' edges, about 8% either side of the typical die in resistance, get the fine steps. The 3-sigma process dies at the edges of the MOS or resistor spread (tt/bcs, tt/wcs, ss/typ, ff/typ) and the crossings of both land on 1.91 to 2.15%.
+
+Trim budget, worst output: step residue 1.05% (half of 2.10% at ff_wcs_hot_low, at most 0.75% in the middle quarters), drift over 0 to 110 C 0.46% (41.6 ppm/C, the worst box coefficient of the sign-off run), half the supply span 0.08%, compliance 0.1% and 3 sigma of an output against the mean of four 1.2% (from the pair sigma of 0.66% in the match bench). That is 2.9% against the 5% row.
+
 Crossings outside CI
 --------------------
 
-make crossings runs the function, trimmed, supply, margins, wake, powerdown, active, loop, startup and supply_step benches at sf_hot_low (sf, 1.08 V, 110 C), sf_cold_high (sf, 1.32 V, 0 C), fs_hot_low, fs_cold_high, ss_wcs_hot_low (ss, wcs passives, 1.08 V, 110 C) and ff_bcs_cold_high (ff, bcs passives, 1.32 V, 0 C), with the typical passives where none are named. The run below is the one on the circuit as it stands, with the vg pre-charge and the pulse reset on ena (Gate pre-charge and the 0.7 us wake-up) and the nodesets of Operating points by Newton iteration and the run time, on the extracted core with the other cells on their schematics, without mismatch samples. It took 7.7 minutes on 4 cores, and 40 of its 121 runs have at least one operating point from the fallback. Every run gave a value. Every row is met but two project rows: wake_overshoot, whose limit went from 20% to 10% with this change, is 17.5% at ff_bcs_cold_high (17.4% in the run before the vg pre-charge), and wakeup_07 is missed at ss_wcs_hot_low (1.37 us), fs_hot_low (1.12 us) and sf_hot_low (1.04 us). Both are on signoff/pending. At ff_bcs_cold_high the overshoot comes after 20 ns of power-down, where o1 is still near its working value and the start-up injector pulls pg below its working value until vr releases it. The tempco went from 32.8 to 26.7 ppm/C at worst. At the five corners the same kind of change was traced to the 110 C points, which no longer come from the transient fallback. After a dip the outputs are back within 1% in 0.36 to 3.3 us (3.3 us at fs_hot_low, 2.7 us at sf_hot_low).
+make crossings runs the function, trimmed, supply, margins, wake, powerdown, active, loop, startup and supply_step benches at sf_hot_low (sf, 1.08 V, 110 C), sf_cold_high (sf, 1.32 V, 0 C), fs_hot_low, fs_cold_high, ss_wcs_hot_low (ss, wcs passives, 1.08 V, 110 C) and ff_bcs_cold_high (ff, bcs passives, 1.32 V, 0 C), with the typical passives where none are named. The run below is the one on the circuit as it stands, with the quarter trim ladder (Trim steps above 1.6%), on the extracted core with the other cells on their schematics, without mismatch samples. It took 22.8 minutes on 4 cores of this machine, and 23 of its 120 runs have at least one operating point from the fallback. Every run gave a value. Every row is met but two project rows: wake_overshoot is 16.3% at ff_bcs_cold_high (17.5% with the series trim ladder), and wakeup_07 is missed at ss_wcs_hot_low (1.35 us), fs_hot_low (1.11 us) and sf_hot_low (1.03 us). Both are on signoff/pending. At ff_bcs_cold_high the overshoot comes after 20 ns of power-down, where o1 is still near its working value and the start-up injector pulls pg below its working value until vr releases it. Every crossing trims into the middle quarters of the ladder, with a step of 1.34 to 1.50% beside the chosen code. After a dip the outputs are back within 1% in 0.36 to 3.3 us (3.3 us at fs_hot_low, 2.5 us at sf_hot_low).
 
 .. list-table::
    :header-rows: 1
@@ -317,37 +347,40 @@ make crossings runs the function, trimmed, supply, margins, wake, powerdown, act
      - Worst at the crossings
      - Where
    * - function
-     - 0.95%
-     - fs_hot_low
+     - 0.74%
+     - sf_hot_low
    * - iout_trimmed (outputs at 0.55 and 0.8 V)
-     - 1.04%
-     - fs_hot_low, 1.08 V, 0.8 V
+     - 0.84%
+     - sf_hot_low, 1.08 V, 0.8 V
    * - iout_trimmed_high_vout (outputs at 1.0 V)
-     - 1.21%
-     - fs_hot_low, 1.08 V
+     - 0.99%
+     - sf_hot_low, 1.08 V
    * - tempco, tempco_50
-     - 26.7 ppm/C
-     - fs_hot_low, 1.08 V, 0.8 V
+     - 29.1 ppm/C
+     - sf_hot_low, 1.32 V, 0.8 V
    * - supply
-     - 0.21%
+     - 0.16%
      - ss_wcs_hot_low, 0 C
+   * - trim_step_pct
+     - 1.50%
+     - ff_bcs_cold_high
    * - stack_saturation
-     - 22.4 mV
+     - 22.6 mV
      - ff_bcs_cold_high, 1.08 V, 0.55 V
    * - loop_error
-     - 0.84 mV
+     - 0.83 mV
      - fs_hot_low, 1.08 V, 0.8 V
    * - wakeup (every case of the wake bench)
-     - 1.37 us
+     - 1.35 us
      - ss_wcs_hot_low
    * - wakeup_07 (at most 0.7 us, missed)
-     - 1.37 us, 1.12 us, 1.04 us
+     - 1.35 us, 1.11 us, 1.03 us
      - ss_wcs_hot_low, fs_hot_low, sf_hot_low
    * - wake_overshoot (at most 10%, missed)
-     - 17.5%
+     - 16.3%
      - ff_bcs_cold_high, 20 ns off
    * - wake_midramp
-     - 1.04 us
+     - 1.02 us
      - ss_wcs_hot_low
    * - pd_supply (supply and pins)
      - 67.4 nA
@@ -357,21 +390,21 @@ make crossings runs the function, trimmed, supply, margins, wake, powerdown, act
      - fs_hot_low
    * - active
      - 37.4 uA
-     - fs_cold_high
+     - ff_bcs_cold_high
    * - stability (chosen code and codes 0 and 31)
-     - 65.2 deg
+     - 64.6 deg
      - ff_bcs_cold_high
    * - startup, startup_2us
-     - 1.20 us
+     - 1.19 us
      - ss_wcs_hot_low, 1 us ramp
    * - step_dev
-     - 2.31%
+     - 1.53%
      - sf_cold_high
    * - fullstep_dev
-     - 4.41%
-     - sf_cold_high
+     - 1.97%
+     - sf_hot_low
    * - brownout_peak
-     - 4.1%
+     - 3.6%
      - ff_bcs_cold_high
 
 Port lists changed from the architecture

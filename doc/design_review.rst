@@ -351,10 +351,30 @@ A review of the signed-off design read the wake bench's loop nodes at every corn
    * - T1
      - A fresh-clone CI run took 34.5 minutes on 8 cores, past the 30-minute aim.
      - risks CI
-     - The operating points (O1) and the model bench's sweep cut the sign-off of cobble_bias to about 6 minutes on 8 cores with every corner, sample, case and row. The faults stay on their rows, and trim_bits_exchanged still moves the model's figure (10.9 to 18.7%).
+     - The operating points (O1) and the model bench's sweep cut the sign-off of cobble_bias to about 6 minutes on 8 cores with every corner, sample, case and row. The faults stay on their rows, and trim_bits_exchanged still moves the model's figure (1.67 to 2.50% with the quarter ladder).
      - .ci/run on a fresh clone, its time given as a benchmark in the closing note, not a timed test.
    * - U1
      - On a machine with only numpy, make test stopped without pytest and make signoff stopped at the model bench without scipy, since only .ci/run installed the packages.
      - blocks set-up
      - requirements.txt pins every package that the project imports, make python-packages installs it into the python3 on PATH, and make signoff, make test and the other Python goals depend on it. .ci/run uses the same list. A test checks that the list matches the project's imports.
      - tests/test_requirements.py; on a fresh clone with an empty HOME and a fresh virtual environment without any package, make test (246 passed) and make signoff (both configurations whole, cobble_bias OPEN on wakeup_07 alone, cobble_core PASS).
+
+Cases from the trim step row
+----------------------------
+
+The row trim_step_pct, added to the sign-off, found one case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Series ladder: 1.91 to 2.86% beside the chosen code, against the specification's 1.6%.
+     - minor
+     - Quarter ladder: 1.34 to 1.50% at tt, slow_cold and fast_hot. ss_bcs_cold and ff_wcs_hot_low stay pending.
+     - trim_step_pct, function bench.

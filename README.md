@@ -30,7 +30,7 @@ The current comes from zero-temperature-coefficient (ZTC) biasing. An op-amp hol
 | ztc_opamp | xschem | NMOS pair in weak inversion (0.25 uA a side), PMOS mirror load, PMOS second stage into a cascoded NMOS mirror that sinks 10 uA from a diode matched to the sources, so pg follows vdd; 4.5 pF cap_cmim from the first-stage output o1 to vdd with an rppd zero resistor; o1 is a port of the core for its pre-charge; MFEED, a gate capacitor from vdd to nt, cancels the second stage's share of a supply step |
 | ztc_loop | xschem | matched PMOS sources (20 um by 4 um) for the replica and the resistor, eight fixed rppd strips, a head resistor that matches the sources' V_DS, a cascode bias that follows vg, op-amp bias branch |
 | ztc_mirror | xschem | nine equal units (W 4.7 um, L 5 um) with weak-inversion cascodes and thick-oxide leg switches at the unit sources, replica in the middle with a resistive level shift that keeps its cascode saturated |
-| trim_ladder | xschem, typed out by cells/trim_ladder_sch.py | 31 equal rppd strips in binary segments, each shorted by an NMOS switch sized for its segment and gated by the buffered enable |
+| trim_ladder | xschem, typed out by cells/trim_ladder_sch.py | four groups of rppd strips, one for each quarter of the codes: trim4 and trim3 pick a group through nested thick-oxide switches and short the other three, and trim2..trim0 short 4, 2 and 1 unit strips of it; steps of about 1.45% in the middle quarters and 2.05% at the ends, every switch gated by the buffered enable |
 | startup | xschem | weak pull-up, injectors of a few uA into pg and about 0.5 uA into nbias, released by vr through a latch with hysteresis |
 | powerdown | xschem | enable buffer (the only load on the en pin), power-down switches, o1 held at vdd in power-down, a one-shot pulse on the enable edge that pre-charges vcas, pre-charges vg from a diode at the unit's density and sets o1 from a replica diode of the op-amp's second stage, and a headroom detector that holds o1 at vdd and the pulse on through a brown-out |
 
@@ -40,7 +40,7 @@ The current comes from zero-temperature-coefficient (ZTC) biasing. An op-amp hol
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | one supply |
 | en | input | CMOS, vdd | high runs, low powers down. Only the enable buffer sees it, so an unpowered IP keeps its outputs off whatever en does. |
-| trim0..trim4 | input | CMOS, vdd | trim code, trim4 most significant, static while en is high. A higher code gives more current (R = R_max - code x dR). Each pin drives two small logic gates, gated inside by the buffered enable. |
+| trim0..trim4 | input | CMOS, vdd | trim code, trim4 most significant, static while en is high. A higher code gives more current, in steps of about 1.45% over codes 8 to 23 and about 2.05% below and above. Each pin drives two small logic gates, gated inside by the buffered enable. |
 | iout0..iout3 | output | 0.55 to 0.8 V | 20 uA sinks, each into the next stage's PMOS mirror |
 
 ## Results
@@ -49,37 +49,38 @@ The figures below come from the run `signoff run signoff/cobble_bias.toml` in th
 
 | row | limit | worst | where | view |
 |---|---|---|---|---|
-| function (supply ramp, enable, trimmed code) | at most 5% | 0.57% | tt | extracted core |
-| output current after trim, 0 to 110 C, outputs at 0.55 and 0.8 V | at most 5% | 0.98% | ff_wcs_hot_low, 1.32 V, 0.55 V | extracted core |
-| the same, each mismatch sample trimmed on its own | at most 5% | 2.17% | tt sample 3, 1.32 V, 0.55 V | extracted core |
-| the same, outputs at 1.0 V (own row) | at most 5% | 0.55% | tt, 1.32 V | extracted core |
-| temperature coefficient, box method | at most 300 ppm/C (stretch 120, own row 50) | 36.1 ppm/C | ss_bcs_cold, 1.32 V, 0.8 V | extracted core |
-| supply sensitivity, 1.08 to 1.32 V | at most 2% | 0.21% | slow_cold, 0 C | extracted core |
+| function (supply ramp, enable, trimmed code) | at most 5% | 0.93% | ff_wcs_hot_low | extracted core |
+| output current after trim, 0 to 110 C, outputs at 0.55 and 0.8 V | at most 5% | 1.40% | ff_wcs_hot_low, 1.32 V, 0.55 V | extracted core |
+| the same, each mismatch sample trimmed on its own | at most 5% | 2.33% | tt sample 26, 1.32 V, 0.55 V | extracted core |
+| the same, outputs at 1.0 V (own row) | at most 5% | 1.09% | tt, 1.08 V | extracted core |
+| temperature coefficient, box method | at most 300 ppm/C (stretch 120, own row 50) | 41.6 ppm/C | ff_wcs_hot_low, 1.08 V, 0.55 V | extracted core |
+| supply sensitivity, 1.08 to 1.32 V | at most 2% | 0.16% | slow_cold, 0 C | extracted core |
+| step of the output current beside the trimmed code, 27 C and 1.2 V (own row) | at most 1.6% | 2.10%, missed at ff_wcs_hot_low (code 30) and ss_bcs_cold (1.91%, code 1), 1.34 to 1.50% at tt, slow_cold and fast_hot | ff_wcs_hot_low | extracted core |
 | output-to-output mismatch, sigma | at most 1% (stretch 0.5%, missed) | 0.66% | tt, 30 samples | extracted core |
 | wake-up to 1% after a 10 ns enable edge, after 20 ns to 1 ms of power-down, after a 150 ns enable pulse, after a settled power-down and at the first enable after power-on | at most 2 us | 1.20 us | ff_wcs_hot_low, settled power-down | extracted core |
-| the same, own row | at most 0.7 us | 1.20 us, missed (0.58 to 0.63 us at tt, fast_hot and ss_bcs_cold, 1.06 us at slow_cold) | ff_wcs_hot_low | extracted core |
-| peak output after an enable edge, above final (own row) | at most 10% | 1.13% | fast_hot | extracted core |
+| the same, own row | at most 0.7 us | 1.20 us, missed (0.57 to 0.62 us at tt, fast_hot and ss_bcs_cold, 1.04 us at slow_cold) | ff_wcs_hot_low | extracted core |
+| peak output after an enable edge, above final (own row) | at most 10% | 0.64% | ss_bcs_cold | extracted core |
 | wake-up with the enable edge halfway up a 2 us supply ramp, from the supply at 95% (own row) | at most 2 us | 0.80 us | ff_wcs_hot_low | extracted core |
 | power-down supply current, pins included | at most 300 nA | 157 nA | fast_hot (every corner run) | extracted core |
 | power-down output current | at most 5 nA | 1.42 nA | fast_hot (every corner run) | extracted core |
 | output current with the IP unpowered and en high (own row) | at most 5 nA | 1.42 nA | fast_hot | extracted core |
-| active supply current, outputs excluded | at most 72 uA | 36.8 uA (37.4 uA at fast_hot) | tt | extracted core |
-| loop phase margin at the chosen code and codes 0 and 31 | at least 45 deg | 66.3 deg | ss_bcs_cold, code 0 | extracted core |
+| active supply current, outputs excluded | at most 72 uA | 37.2 uA (37.6 uA at fast_hot) | tt | extracted core |
+| loop phase margin at the chosen code and codes 0 and 31 | at least 45 deg | 65.8 deg | ss_bcs_cold, code 0 | extracted core |
 | start-up after 1 us and 100 us supply ramps | at most 10 us | 0.97 us | ff_wcs_hot_low, 1 us ramp | extracted core |
 | the same, own row | at most 2 us | 0.97 us | ff_wcs_hot_low, 1 us ramp | extracted core |
-| least margin of every device in the replica, output and op-amp output stacks and the cascode bias source, 0 and 110 C (own row) | at least 20 mV | 22.3 mV | ff_wcs_hot_low, 1.08 V, 0.55 V (MNT) | schematic core |
-| loop error vr - vg at codes 0 and 31, 0 and 110 C (own row) | at most 2 mV | 0.70 mV | tt, 1.08 V | schematic core |
-| 100 mV supply steps, 10 ns edges (own row) | at most 3% | 2.49% | ss_bcs_cold | extracted core |
-| 1.08 to 1.32 V supply steps, 100 ns edges (own row) | at most 8% | 4.75% | ss_bcs_cold | extracted core |
+| least margin of every device in the replica, output and op-amp output stacks and the cascode bias source, 0 and 110 C (own row) | at least 20 mV | 22.1 mV | ff_wcs_hot_low, 1.08 V, 0.55 V (MNT) | schematic core |
+| loop error vr - vg at codes 0 and 31, 0 and 110 C (own row) | at most 2 mV | 0.68 mV | tt, 1.08 V | schematic core |
+| 100 mV supply steps, 10 ns edges (own row) | at most 3% | 2.54% | ss_bcs_cold | extracted core |
+| 1.08 to 1.32 V supply steps, 100 ns edges (own row) | at most 8% | 4.84% | ss_bcs_cold | extracted core |
 | output peak after 10 us at 0.7 or 0.5 V (own row) | at most 20% | 0.09% | ff_wcs_hot_low | extracted core |
-| Verilog-A model against the whole circuit, 0 to 110 C, both supplies, chosen code and codes 0 and 31 | at most 2% | 0.90% | ss_bcs_cold | model against extracted core |
+| Verilog-A model against the whole circuit, 0 to 110 C, both supplies, chosen code and codes 0 and 31 | at most 2% | 1.10% | ss_bcs_cold | model against extracted core |
 | higher code gives more current, model and transistors (own row) | 1 | 1 | every corner | model against extracted core |
 
-Every row is met but wakeup_07, the project's own row of 0.7 us for the wake-up, so this run ends in SIGNOFF OPEN with that row on signoff/pending. At slow_cold and ff_wcs_hot_low the pre-charge of o1 from its replica ends 16 to 30 mV above the working value, and the loop needs 0.5 to 0.75 us more (design notes, Gate pre-charge and the 0.7 us wake-up). The 100 mV steps are met since the core has MFEED, a gate capacitor from vdd to the op-amp's output-stage node nt (design notes, Layout share of the 100 mV steps), and the brown-out peak since the power-down cell has a headroom detector (design notes, Brown-out overshoot). The output-to-output mismatch misses its 0.5% stretch bar, which is not a row of the sign-off. signoff still notes the transient fallback for ten benches, in 47 of 250 runs, at the cold corners and in 6 of the 30 mismatch samples (design notes, Operating points by Newton iteration and the run time). The whole run takes about 6 minutes on 8 cores.
+Every row is met but two of the project's own rows, wakeup_07 (0.7 us for the wake-up) and trim_step_pct (1.6% for the step beside the trimmed code), so this run ends in SIGNOFF OPEN with both on signoff/pending. The trim ladder steps about 1.45% in its middle quarters, where the tt, slow_cold and fast_hot dies land, and about 2% in its end quarters, where the ss_bcs_cold and ff_wcs_hot_low dies land: 31 steps of 1.6% cannot cover the +-25% range (design notes, Trim steps above 1.6%). At slow_cold and ff_wcs_hot_low the pre-charge of o1 from its replica ends 16 to 30 mV above the working value, and the loop needs 0.5 to 0.75 us more (design notes, Gate pre-charge and the 0.7 us wake-up). The 100 mV steps are met since the core has MFEED, a gate capacitor from vdd to the op-amp's output-stage node nt (design notes, Layout share of the 100 mV steps), and the brown-out peak since the power-down cell has a headroom detector (design notes, Brown-out overshoot). The output-to-output mismatch misses its 0.5% stretch bar, which is not a row of the sign-off. signoff still notes the transient fallback for ten benches, in 49 of 255 runs (design notes, Operating points by Newton iteration and the run time). In this run the spec stage took 617 s and the faults stage 54 s on 8 cores.
 
-`signoff run signoff/cobble_core.toml` passes on the core alone: zero DRC errors in the kit's deck, an LVS match, 74.4 deg of loop phase margin at its worst corner (ss_bcs_cold) on the extracted core, and the planted layout fault caught. The project's own latch-up script gives 15.4 um as the largest distance from N+ to a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. The sign-off also applies two planted circuit faults: the o1 pre-charge switches wired to the enable instead of the pulse, caught by the function row (7.9% at tt), and trim bits 3 and 4 exchanged in the ladder, caught by the model row (10.9 to 18.7%).
+`signoff run signoff/cobble_core.toml` passes on the core alone: zero DRC errors in the kit's deck, an LVS match, 74.4 deg of loop phase margin at its worst corner (ss_bcs_cold) on the extracted core, and the planted layout fault caught. The project's own latch-up script gives 15.4 um as the largest distance from N+ to a substrate tie (LU.b allows 20 um) and no wide-metal spacing violation. The sign-off also applies two planted circuit faults: the o1 pre-charge switches wired to the enable instead of the pulse, caught by the function row (8.1% at tt), and trim bits 3 and 4 exchanged in the ladder, caught by the model row (1.67 to 2.50%, above 2% at three corners).
 
-From `make trim-range` (extracted core, an earlier run on the same loop and mirror), the typical die covers 14.1 to 28.7 uA from code 0 to code 31 and lands on code 17, where the step is 2.3%. The fifteen crossings of MOS and resistor corners land on codes 5 to 27. Before trim, code 16 lies 2.9% below 20 uA on the typical die and 25% below to 25% above over those crossings (untrimmed, 27 C, 1.2 V). The model bench's block runs of this sign-off give the same currents at codes 0, 16 and 31. `make crossings` on the circuit as it stands (extracted core, the six crossings, no mismatch samples) meets every row but two project rows, which are on signoff/pending: the wake-up is 1.37 us at worst (ss_wcs_hot_low) against the 0.7 us of wakeup_07, and the enable overshoot 17.5% (ff_bcs_cold_high, after 20 ns of power-down) against the 10% of wake_overshoot. Its start-up takes 1.20 us at worst (ss_wcs_hot_low), the 100 mV steps reach 2.31% (sf_cold_high), the brown-out peak 4.1% and the phase margin 65.2 deg (ff_bcs_cold_high). After a dip the outputs take up to 3.3 us to settle (fs_hot_low). The results of both runs are in doc/design_notes.rst.
+From `make trim-range` (extracted core, ladder on its schematic, run on the ladder as it stands), the typical die covers 15.3 to 26.0 uA from code 0 to code 31 (a factor of 1.694, 1.669 at least over the crossings) and lands on code 16, where the step is 1.45%. The fifteen crossings of MOS and resistor corners land on codes 1 to 30. Before trim, code 16 lies 0.5% above 20 uA on the typical die, and from 21.8% below (ff_wcs_hot_low) to 29.0% above (ss_bcs_cold) at the sign-off corners (untrimmed, 27 C, 1.2 V, the model bench's block runs of this sign-off). `make crossings` on the circuit as it stands (extracted core, the six crossings, no mismatch samples) meets every row but two project rows, which are on signoff/pending: the wake-up is 1.35 us at worst (ss_wcs_hot_low) against the 0.7 us of wakeup_07, and the enable overshoot 16.3% (ff_bcs_cold_high, after 20 ns of power-down) against the 10% of wake_overshoot. Every crossing trims into the middle quarters of the ladder, with a step of at most 1.50%. Its start-up takes 1.19 us at worst (ss_wcs_hot_low), the 100 mV steps reach 1.53% (sf_cold_high), the brown-out peak 3.6% and the phase margin 64.6 deg (ff_bcs_cold_high). After a dip the outputs take up to 3.3 us to settle (fs_hot_low). The results of both runs are in doc/design_notes.rst.
 
 ![Layout of cobble_core](doc/layout_cobble_core.png)
 

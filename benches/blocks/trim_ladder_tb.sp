@@ -30,7 +30,11 @@ vrail rail 0 {vdd}
 .control
 set num_threads=1
 option reltol=1e-6 vntol=1e-9
-let supply = 1.2
+* the supply from .param vdd, so the pin levels and vgs_min follow a swapped corner line
+op
+* the bench's vectors live in const, where every later op plot finds them
+setplot const
+let supply = op1.rail
 let current = 10e-6
 
 * one operating point a code

@@ -67,7 +67,7 @@ Power-down and wake-up
 
 With en low, the buffered enable opens the mirror's leg switches (thick-oxide NMOS), turns off every source of the loop by pulling pg to vdd, and discharges vg, vcas and nbias. The trim bits and the op-amp's second stage are gated by the same buffered enable. A weak PMOS holds the op-amp's first-stage output o1 at vdd, so every node has a defined state however long the power-down lasts and at the first enable after power-on.
 
-A rising enable edge releases the loop and starts a one-shot pulse of 0.28 to 0.45 us at the five corners (0.19 to 0.54 us at the six crossings). During the pulse a current of about 1 uA pre-charges vcas, a diode of two unit fingers beside the replica pre-charges vg to about the replica's own V_GS, and o1 is tied to a diode-connected copy of the op-amp's second stage (eight times M6, fed through an rppd resistor). This brings o1 to within 3 to 30 mV of its working value by the end of the pulse. The start-up cell pulls pg down and feeds the op-amp's tail until vr reaches a third to two thirds of its working value, and a latch keeps it released unless vr falls again by about 50 mV. When the pulse ends the loop takes over, and the outputs settle within 1% in 0.57 to 1.20 us at the five corners with at most 0.7% of overshoot, and in up to 1.35 us with up to 16.3% of overshoot (ff_bcs_cold_high, after 20 ns of power-down) at the crossings. The same holds after a power-down of 20 ns to 1 ms, after a 150 ns enable pulse and at the first enable after power-on. The wake-up misses the project's 0.7 us row at slow_cold and ff_wcs_hot_low and at three crossings. An enable that rises halfway up a 2 us supply ramp settles within 0.80 us of the supply reaching 95%. With en tied high the outputs settle within 1% at most 0.97 us after a 1 us supply ramp reaches 95% of its final value (1.19 us at the crossings), at most 1.81 us after a 10 us ramp, and before a 100 us ramp reaches 95%. A falling enable edge draws 58 to 130 uA from the supply for about 5 ns while pg is pulled to vdd (0.7 to 0.85 pC in the 100 ns after the edge). These figures are from signoff run signoff/cobble_bias.toml and make crossings on the extracted core with the other cells on their schematics, the 10 us ramp from one signoff sim run of the startup bench at the five corners on the circuit before the vg pre-charge.
+A rising enable edge releases the loop and starts a one-shot pulse of 0.28 to 0.45 us at the five corners (0.19 to 0.54 us at the six crossings). During the pulse a current of about 1 uA pre-charges vcas, a diode of two unit fingers beside the replica pre-charges vg to about the replica's own V_GS, and o1 is tied to a diode-connected copy of the op-amp's second stage (eight times M6, fed through an rppd resistor). This brings o1 to within 3 to 30 mV of its working value by the end of the pulse. The start-up cell pulls pg down and feeds the op-amp's tail until vr reaches a third to two thirds of its working value, and a latch keeps it released unless vr falls again by about 50 mV. When the pulse ends the loop takes over, and the outputs settle within 1% in 0.57 to 1.20 us at the five corners with at most 0.7% of overshoot, and in up to 1.35 us with up to 16.3% of overshoot (ff_bcs_cold_high, after 20 ns of power-down) at the crossings. The same holds after a power-down of 20 ns to 1 ms, after a 150 ns enable pulse and at the first enable after power-on. The wake-up misses the project's 0.7 us row at slow_cold and ff_wcs_hot_low and at three crossings. An enable that rises halfway up a 2 us supply ramp settles within 0.80 us of the supply reaching 95%. With en tied high the outputs settle within 1% at most 0.97 us after a 1 us supply ramp reaches 95% of its final value (1.19 us at the crossings), at most 1.81 us after a 10 us ramp, and before a 100 us ramp reaches 95%. A falling enable edge draws a peak of 61 to 177 uA from the supply (0.83 to 2.40 pC in the 100 ns after the edge) at the code that the search chooses at each corner. Where trim3 or trim4 is set, most of it charges the gates of the trim ladder's 300 um group and half switches, which the ladder's gate logic drives high in power-down, so the figure depends on trim3 and trim4: 0.83 pC at ss_bcs_cold with code 1, where neither is set, and 2.25 and 2.40 pC at fast_hot (code 14) and ff_wcs_hot_low (code 30). These figures are from signoff run signoff/cobble_bias.toml and make crossings on the extracted core with the other cells on their schematics, the 10 us ramp from one signoff sim run of the startup bench at the five corners on the circuit before the vg pre-charge.
 
 Supply steps and brown-outs
 ---------------------------

@@ -254,7 +254,7 @@ Trials on the extracted core with the other cells on their schematics, each a sh
 
 The vg pre-charge stays with RPRE at 180 um. In the sign-off run of this change (signoff run signoff/cobble_bias.toml in the checkout, extracted core) the enable overshoot is 1.13% at worst (fast_hot, 6.4% before), and the wake-up is 0.63 us at tt, 1.06 us at slow_cold, 0.62 us at fast_hot, 0.58 us at ss_bcs_cold and 1.20 us at ff_wcs_hot_low, within 0.05 us of the run before. make crossings gives 17.5% of overshoot at ff_bcs_cold_high (17.4% before; 19.3% in a short deck with MSV 10 um wide). wakeup_07 is met at tt, fast_hot and ss_bcs_cold and missed at slow_cold and ff_wcs_hot_low, and it stays on signoff/pending. A replica current that follows the trimmed current over the supply and the resistor corner, or a tail current that rises with temperature so that the hot corners get the loop speed of the cold ones, are the two ways left, and neither was tried.
 
-The wake bench now also covers 50 ns of power-down, a 150 ns enable pulse followed by 200 ns of power-down, and an enable edge halfway up a 2 us supply ramp (row wake_midramp, from the supply reaching 95%). It prints the supply current at the power-down edge. The pulse gate fired for about 7 ns on a falling enable edge, because the ramp reset M10 took en_n, which rises before ena falls, and the pulse's switches then drew up to 160 uA at fast_hot and lifted the outputs to 29 uA. M10 now takes ena turned back by one inverter, so the ramp empties only once ena is low, and the 20 ns and 50 ns power-down cases still rearm the pulse. The power-down edge still draws 58 to 130 uA for about 5 ns (0.7 to 0.85 pC in the 100 ns after the edge), at the time M5 pulls pg's 3 pF to vdd on the waveform at fast_hot, and the outputs still rise to 29 uA for about 2 ns at fast_hot while the switches pull vcas down through the cascodes' gate-drain capacitance.
+The wake bench now also covers 50 ns of power-down, a 150 ns enable pulse followed by 200 ns of power-down, and an enable edge halfway up a 2 us supply ramp (row wake_midramp, from the supply reaching 95%). It prints the supply current at the power-down edge. The pulse gate fired for about 7 ns on a falling enable edge, because the ramp reset M10 took en_n, which rises before ena falls, and the pulse's switches then drew up to 160 uA at fast_hot and lifted the outputs to 29 uA. M10 now takes ena turned back by one inverter, so the ramp empties only once ena is low, and the 20 ns and 50 ns power-down cases still rearm the pulse. With the series trim ladder of that time the power-down edge still drew 58 to 130 uA for about 5 ns (0.7 to 0.85 pC in the 100 ns after the edge), at the time M5 pulls pg's 3 pF to vdd on the waveform at fast_hot, and the outputs still rose to 29 uA for about 2 ns at fast_hot while the switches pull vcas down through the cascodes' gate-drain capacitance.
 
 Operating points by Newton iteration and the run time
 -----------------------------------------------------

@@ -336,7 +336,7 @@ A review of the signed-off design read the wake bench's loop nodes at every corn
    * - G4
      - A falling enable edge draws 42 uA for about 2 ns at fast_hot and lifts the outputs to 24 to 30 uA, with no cause traced.
      - risks the next stage
-     - The ramp reset took en_n, which rises before ena falls, so the pulse gate fired for about 7 ns on every falling edge. It now takes ena turned back by an inverter. The edge still draws 58 to 130 uA for about 5 ns (0.7 to 0.85 pC in 100 ns), at the time M5 pulls pg to vdd on the fast_hot waveform, and the outputs rise for about 2 ns while vcas is pulled down through the cascodes' gate-drain capacitance.
+     - The ramp reset took en_n, which rises before ena falls, so the pulse gate fired for about 7 ns on every falling edge. It now takes ena turned back by an inverter. On the series ladder of that time the edge still drew supply current for about 5 ns, at the time M5 pulls pg to vdd on the fast_hot waveform, and the outputs rose for about 2 ns while vcas was pulled down through the cascodes' gate-drain capacitance. The datasheet gives the present figures (Power-down and wake-up).
      - wake bench, figures pd_edge_peak_ua and pd_edge_charge_pc at every corner; no row bounds them.
    * - O1
      - Every bench converged its operating points only by ngspice's transient fallback, at every corner, so nodes could be left unsettled and each point cost about 4 s.

@@ -42,16 +42,13 @@ let r = vector(32)
 let top_max = 0
 let code = 0
 while code < 32
-  let level0 = supply*(code - 2*floor(code/2))
-  let level1 = supply*(floor(code/2) - 2*floor(code/4))
-  let level2 = supply*(floor(code/4) - 2*floor(code/8))
-  let level3 = supply*(floor(code/8) - 2*floor(code/16))
-  let level4 = supply*floor(code/16)
-  alter vt0 dc=$&level0
-  alter vt1 dc=$&level1
-  alter vt2 dc=$&level2
-  alter vt3 dc=$&level3
-  alter vt4 dc=$&level4
+  * pin of bit k at the supply where bit k of the code is set
+  let bit = 0
+  while bit < 5
+    let level = supply*(floor(code/2^bit) - 2*floor(code/2^(bit + 1)))
+    alter vt$&bit dc=$&level
+    let bit = bit + 1
+  end
   op
   let r[code] = v(vrb) / current
   if v(xdut.q4) > top_max
